@@ -1,0 +1,46 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CONFIGS := $(sort $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml)))))
+
+.PHONY: all test views pytest signoff pending commit-views review-cases clean
+
+all: signoff pending
+
+test: pytest signoff pending
+
+$(BIN)/wheelwright: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+views: $(BIN)/wheelwright
+	$(BIN)/wheelwright build
+
+pytest: views
+	$(BIN)/python -m pytest -q
+
+# Each configuration runs once; wall and CPU time go to the log for the budget table.
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Copy the views just built over the committed ones, after a change to a generator.
+commit-views: views
+	cp build/sg13g2/spice/*.spice cells/sg13g2/
+	cp build/sg13g2/lef/*.lef lef/sg13g2/
+
+clean:
+	rm -rf build
+
+# Second-review decks, outside CI; their figures are quoted in doc/design_review.rst.
+review-cases:
+	bash benches/review/run.sh

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of the readout channel was reviewed once before any design work. Nine findings came out of it. The table keeps, for each, the case that fails, how serious it is, what we do about it, and the test or run that shows it handled. A finding whose covering test belongs to a part not built yet names that test as one the part will bring, and the part stays on ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - The SKY130 cascode has no headroom with a plain common-source auxiliary amplifier.
+     - ``pfet_01v8`` 300/0.5 µm at 200 µA needs V_SG of about 1.03 V, so the output rests near 0.59 V to 0.77 V while the folding node sits at V_GS(M_aux), 0.5 V to 0.72 V. M_casn is left 0.05 V at tt and 1.8 V and nothing at 1.62 V, and the schematic gain drops to 39 dB to 61 dB.
+     - high
+     - The SKY130 CSA uses the DC-shifted auxiliary amplifier. ``design/sizing.py`` prints the headroom of every saturated device at every corner, low-voltage case and crossing, and fails below 50 mV of margin.
+     - Brought by the CSA's sizing: a ``sizing.py`` test with margins just under and just over 50 mV, ``signoff sim csa-sky130 loop --schematic`` at tt and ss with ``--at vdd=1.62``, and the ss, −40 °C, 1.62 V crossing. Open under ``brief:gmid-sizing`` and ``csa-sky130:*``.
+   * - R2
+     - The reset device's first size range misses the start-up row.
+     - After the supply ramp IN sits at 0.2 V to 0.5 V, and only M_rst charges its 6 pF to 7 pF. A 0.15/40 µm device at 24 MΩ settles in 54 µs to 75 µs against 50 µs.
+     - high
+     - M_rst with W/L of at least 0.1, R_F of 20 MΩ to 50 MΩ and τ_F of 10 µs to 25 µs at every corner, and at least 0.3 µA of start-up current at ss. The sizing code prints charge time plus tail for every corner.
+     - Brought by the CSA: a sizing test that rejects L = 40 µm at R_F = 100 MΩ, and ``signoff sim csa-sg13g2 startup --schematic`` at tt, ss and the slow-cold crossing. Open under ``brief:gmid-sizing`` and ``csa-sg13g2:*``.
+   * - R3
+     - The CI budget does not close on 2 cores.
+     - Eight minutes on 8 cores for each of five configurations is 320 core-minutes against 120. About 310 SKY130 ngspice runs each spend seconds loading models, and the charge bench repeated seven amplitudes in every mismatch sample.
+     - high
+     - 120 core-minutes for the whole of ``.ci/run``. Each configuration keeps its count of ngspice runs in a comment, every bench is one ngspice invocation for each corner and sample, the extra amplitudes live in the ``linearity`` bench, and ``make test`` runs each configuration once and prints its wall and CPU time.
+     - ``.ci/run`` timed under ``taskset -c 0,1``, with the table in ``doc/ci_budget.rst``. The CSA configurations add their run counts when they are written.
+   * - R4
+     - The noise model leaves out the folding current sink.
+     - A 40/1 µm SKY130 sink at 0.58 × gm_in is flicker-dominated even at 1 MHz and gives 453 e⁻ against 189 e⁻ from M_in. ``.noise`` reads about 500 e⁻ and an M_in-only model about 210 e⁻, a ratio of 0.42 against the 0.5 floor.
+     - high
+     - b and A_F are the series noise of M_in and M_sink together, M_sink's terms scaled by (gm_sink/gm_in)². M_sink is 2 µm to 4 µm long, and the datasheet names the devices that the model covers.
+     - Brought by ``design/enc.py``: a unit test against a two-source hand case, and ``signoff sim csa-sky130 noise --schematic`` printing each device's contribution. Open under ``brief:enc-equations``.
+   * - R5
+     - The second simulation of the loop gain measured another quantity.
+     - The in-situ ratio −v(OUT)/v(IN) reads gm·(R_out ∥ R_F), while the Tian probe at 1 Hz reads gm·R_out. With R_out = 4.9 MΩ and R_F = 10 MΩ they differ by 3.5 dB, so a probe that halves the loop gain would pass.
+     - medium
+     - A Middlebrook double injection at the same break on the extracted netlist, and on the schematic an open loop with a DC-preserving break.
+     - Brought by the ``loop`` bench: a test with a patched probe that halves T, which the comparison must fail. Open under ``csa-sg13g2:*``.
+   * - R6
+     - A literal ring check cannot pass a clean ring.
+     - Contacts are separate 0.16 µm squares 0.18 µm apart (Cnt.a, Cnt.b), so merged they never form a closed loop.
+     - medium
+     - Tap diffusion and Metal1 are each checked as one polygon with one hole that holds the devices. Contacts are checked as a row along the centreline, corners included, with no gap over one contact pitch. ``GuardRing`` grows its hole until each side is a whole number of pitches and places a contact at every pitch, corners included.
+     - ``tests/cases/test_ring.py`` holds the contact row at one pitch with its corners. The ring check itself, with its clean, cut-diffusion, missing-Metal1, three-missing-contacts and missing-manifest cases, is brought by ``checks/rings.py``. Open under ``brief:layout-checks`` and ``brief:fault-ring-gap``.
+   * - R7
+     - The planted off-centroid fault made a short, not an off-centroid pair.
+     - Shared-diffusion fingers sit one pitch apart (0.88 µm at L = 0.5 µm), so moving one finger by a pitch lands it on its neighbour's gate.
+     - medium
+     - The fault swaps one A finger with one B finger in the pattern (ABBA becomes BABA), which stays clean in DRC and LVS.
+     - Brought by ``Pair``: a run of the patched copy in which drc and lvs pass and only the centroid check fails. Open under ``brief:fault-pair-off-centroid``.
+   * - R8
+     - The end dummies of a pair tie a signal to the rail.
+     - In a shared-diffusion ABBA row the ends are drain A or the tail, so an end dummy with every terminal on the rail shorts that net to VSS.
+     - medium
+     - End dummies of a pair sit on their own diffusion at the poly pitch. A dummy shares diffusion only with a terminal on the rail.
+     - Brought by ``Pair``: ``signoff run`` lvs on the pair test cells with 1-finger and 2-finger units. Open under ``primitives-sg13g2:spec:mirror_ratio``, whose row names the Pair as not built.
+   * - R9
+     - The discriminator's polarity was opposite to its locked row.
+     - DOUT goes high while IN < THR, but the row asked for a rise on a step above the threshold, so ``disc.fires`` would read 0 at every corner and the hysteresis would come out negative.
+     - medium
+     - The locked rows follow the circuit. DOUT rises as IN steps below THR, trip points are named by the direction of IN, and the hysteresis is the rising trip point less the falling one.
+     - Brought by the discriminator: a trip-point extraction test with unequal values in both orders, where a swapped pair gives a negative hysteresis and fails, and the ``disc`` bench stepping both ways. Open under ``disc-sky130:*``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases. We ran the shortest simulation that shows each, with the decks in ``benches/review/`` (``make review-cases``, one ngspice run for each deck, models from ``$PDK_ROOT``). All three held for the plan. None of the parts they touch is built yet, so each rule went into the part's design notes (``doc/csa.rst``, ``doc/discriminator.rst``) and each case stands on ``signoff/pending`` until its part is built and its bench shows it handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 22 20
+
+   * - #
+     - case
+     - what the run gave
+     - rule for the part
+     - pending row
+   * - S1
+     - On SKY130 the reset PMOS needs a gate below VSS, which an ideal IRST sink in a bench hides.
+     - ``reset_gate_sky130.sp`` at tt, 27 °C: ``pfet_01v8`` 300/0.5 µm at 200 µA needs V_SG = 1.042 V, and a 1/10 µm reset device at 30 MΩ then needs its gate at −0.465 V (1.62 V) or −0.285 V (1.8 V). With ``pfet_01v8_lvt`` the gate is at +0.675 V and +0.855 V. ``reset_gate_sg13g2.sp`` gives +0.440 V at 1.2 V and +0.320 V at 1.08 V on ``sg13_lv_pmos``.
+     - ``pfet_01v8_lvt`` for M_in, M_rst and the replica on SKY130. Every CSA bench fails with the IRST pin less than 0.1 V above VSS.
+     - ``misses:review2-reset-gate``
+   * - S2
+     - About 1 nA of detector leakage or mean signal current shuts the CSA off.
+     - ``reset_current_sg13g2.sp`` and ``reset_current_sky130.sp``: with its gate fixed for 30 MΩ the reset device saturates at 0.92 nA (SG13G2) and 0.95 nA to 1.0 nA (SKY130), reaching 90 % of that at 54 mV to 66 mV. To carry 2 nA IN must rise 22 mV to 36 mV, and 49 mV to 79 mV for 5 nA, which M_in loses from its V_SG.
+     - Up to 10 nA of leakage plus mean signal current, carried by a slow, feedback-controlled sink at IN. ``startup``, ``charge`` and ``noise`` run with it applied.
+     - ``misses:review2-leakage``
+   * - S3
+     - The discriminator's NMOS input pair has no headroom at the CSA's output level, and its bench leaves THR's level open.
+     - ``disc_pair_tt.sp`` and ``disc_pair_ss.sp``: with the gate at 0.59 V, 0.51 V or 0.44 V an ``nfet_01v8`` pair at 1 µA/µm to 20 µA/µm leaves its tail node 0.05 V to 0.43 V below VSS at tt and at ss, −40 °C. With the S1 fix OUT moves to 0.92 V to 1.45 V over the corners (``csa_level_sky130_ss.sp``, ``csa_level_sky130_ff.sp``), where an ``nfet_01v8_lvt`` pair leaves 0.14 V to 0.73 V for its tail and a PMOS pair leaves none.
+     - NMOS low-threshold input pair with its tail sized for 0.14 V. Every ``disc`` figure runs with THR at OUT's level and 80 mV lower.
+     - ``misses:review2-disc-threshold``

@@ -1,0 +1,38 @@
+import pint
+
+ureg = pint.UnitRegistry()
+Quantity = ureg.Quantity
+
+nm = ureg.nanometer
+um = ureg.micrometer
+fF = ureg.femtofarad
+pF = ureg.picofarad
+uA = ureg.microampere
+V = ureg.volt
+
+
+class UnitError(ValueError):
+    pass
+
+
+def length_nm(value, what="length"):
+    """A pint length as a whole number of nanometres."""
+    if not isinstance(value, Quantity):
+        raise UnitError(f"{what} must be a length with a unit, such as 0.5*um, not {value!r}")
+    if not value.check("[length]"):
+        raise UnitError(f"{what} must be a length, not {value.units}")
+    exact = value.to(nm).magnitude
+    whole = round(exact)
+    if abs(exact - whole) > 1e-6:
+        raise UnitError(f"{what} of {value} is not a whole number of nanometres")
+    return int(whole)
+
+
+def microns(nanometres):
+    return nanometres / 1000.0
+
+
+def spice_um(nanometres):
+    """Nanometres written as a SPICE length in microns, such as 0.5u."""
+    text = f"{nanometres / 1000:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"

@@ -1,0 +1,71 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from wheelwright_cells.kits import KitError, get_kit, load_kit, parse_kit
+
+TABLE = Path(__file__).parents[2] / "src/wheelwright_cells/kits/sg13g2.toml"
+
+
+def test_sg13g2_record(kit):
+    assert kit.device("nmos") == "sg13_lv_nmos"
+    assert kit.device("pmos") == "sg13_lv_pmos"
+    assert kit.device("mim") == "cap_cmim"
+    assert kit.device("resistor") == "rhigh"
+    assert kit.layer("Metal1.pin") == (8, 2)
+    assert kit.layer("Metal1.text") == (8, 25)
+    assert kit.rule("Gat.a1") == 130
+    assert kit.area_rule("M1.d") == 90000
+    assert kit.grid_nm == 5
+
+
+def test_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        get_kit("nokit")
+
+
+def test_unknown_rule(kit):
+    with pytest.raises(KitError, match="no rule"):
+        kit.rule("Gat.zz")
+
+
+def test_rules_equal_the_kit_deck(kit):
+    # The deck's own table of values, read where the kit lies; a missing kit fails.
+    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / kit.rule_deck
+    values = json.loads(deck.read_text())["drc_rules"]
+    for name, nanometres in kit.rules_nm.items():
+        assert round(values[name.replace(".", "_")] * 1000) == nanometres, name
+    for name, square_nm in kit.area_rules_nm2.items():
+        assert round(values[name.replace(".", "_")] * 1e6) == square_nm, name
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(KitError, match="cannot be read"):
+        load_kit(tmp_path / "absent.toml")
+
+
+GAT_A1 = '"Gat.a1" = 0.13'
+
+GARBLED = {
+    "not toml": (lambda t: t + "[rules\n", "not a readable kit table"),
+    "no rules": (lambda t: t.split("[rules]")[0], "lacks rules"),
+    "rule as text": (lambda t: t.replace(GAT_A1, '"Gat.a1" = "0.13"'), "not a number"),
+    "rule off grid": (lambda t: t.replace(GAT_A1, '"Gat.a1" = 0.132'), "off the"),
+    "negative rule": (lambda t: t.replace(GAT_A1, '"Gat.a1" = -0.13'), "must be positive"),
+    "layer too short": (lambda t: t.replace("Activ = [1, 0]", "Activ = [1]"), "Activ"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_table(case):
+    change, message = GARBLED[case]
+    text = change(TABLE.read_text())
+    assert text != TABLE.read_text()
+    with pytest.raises(KitError, match=message):
+        parse_kit(text, case)
+
+
+def test_clean_table_parses():
+    assert parse_kit(TABLE.read_text(), "copy").rule("Cnt.b") == 180

@@ -1,0 +1,74 @@
+import pytest
+
+from wheelwright_cells.kits import KitError
+from wheelwright_cells.primitives import RuleError
+from wheelwright_cells.primitives.mos import Mos
+from wheelwright_cells.units import nm, um
+
+
+def make(kit, **change):
+    values = dict(kit=kit, polarity="n", width=1 * um, length=0.5 * um, fingers=4)
+    values.update(change)
+    return Mos(**values)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_width_limit(kit, polarity):
+    make(kit, polarity=polarity, width=300 * nm)
+    with pytest.raises(RuleError, match=r"Cnt\.a \+ 2 Cnt\.c"):
+        make(kit, polarity=polarity, width=295 * nm)
+
+
+@pytest.mark.parametrize("polarity, rule", [("n", "Gat.a1"), ("p", "Gat.a2")])
+def test_length_limit(kit, polarity, rule):
+    make(kit, polarity=polarity, length=130 * nm)
+    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
+        make(kit, polarity=polarity, length=125 * nm)
+
+
+def test_length_off_grid(kit):
+    make(kit, length=505 * nm)
+    with pytest.raises(RuleError, match="grid"):
+        make(kit, length=503 * nm)
+
+
+def test_width_off_grid(kit):
+    with pytest.raises(RuleError, match="grid"):
+        make(kit, width=1002 * nm)
+
+
+def test_fingers(kit):
+    make(kit, fingers=1)
+    with pytest.raises(RuleError, match="at least one"):
+        make(kit, fingers=0)
+    with pytest.raises(RuleError, match="whole number"):
+        make(kit, fingers=2.0)
+
+
+def test_unknown_polarity(kit):
+    with pytest.raises(RuleError, match="polarity"):
+        make(kit, polarity="x")
+
+
+def test_length_needs_a_unit(kit):
+    with pytest.raises(RuleError, match="unit"):
+        make(kit, length=0.5)
+
+
+def test_needs_a_kit():
+    with pytest.raises(KitError):
+        Mos("sg13g2", "n", 1 * um, 0.5 * um, 4)
+
+
+def test_frozen(kit):
+    device = make(kit)
+    with pytest.raises(AttributeError):
+        device.fingers = 8
+
+
+def test_gate_side(kit):
+    left = make(kit).draw().bbox()
+    right = make(kit, gate_side="right").draw().bbox()
+    assert left.width() == right.width()
+    with pytest.raises(RuleError, match="gate side"):
+        make(kit, gate_side="top")

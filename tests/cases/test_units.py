@@ -1,0 +1,31 @@
+import pytest
+
+from wheelwright_cells.units import UnitError, length_nm, nm, spice_um, um, ureg
+
+
+def test_microns_to_nanometres():
+    assert length_nm(0.5 * um) == 500
+    assert length_nm(2 * um) == 2000
+    assert length_nm(130 * nm) == 130
+    assert length_nm(0.001 * ureg.millimeter) == 1000
+
+
+def test_part_of_a_nanometre_fails():
+    with pytest.raises(UnitError, match="whole number"):
+        length_nm(0.5004 * um)
+
+
+def test_bare_number_fails():
+    with pytest.raises(UnitError, match="with a unit"):
+        length_nm(0.5)
+
+
+def test_wrong_dimension_fails():
+    with pytest.raises(UnitError, match="must be a length"):
+        length_nm(1.2 * ureg.volt)
+
+
+def test_spice_lengths():
+    assert spice_um(500) == "0.5u"
+    assert spice_um(4000) == "4u"
+    assert spice_um(130) == "0.13u"
