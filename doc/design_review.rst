@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout channel was reviewed once before any design work. Nine findings came out of it. The table keeps, for each, the case that fails, how serious it is, what we do about it, and the test or run that shows it handled. A finding whose covering test belongs to a part not built yet names that test as one the part will bring, and the part stays on ``signoff/pending`` until it is built.
+The plan of the readout channel went through one design review before any design work. Nine findings came out of it. The table keeps, for each, the case that fails, how serious it is, what we do about it, and the test or run that shows it handled. A finding whose covering test belongs to a part not built yet names that test as one the part will bring, and the part stays on ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan of the readout channel was reviewed once before any design work. Nine f
      - Eight minutes on 8 cores for each of five configurations is 320 core-minutes against 120. About 310 SKY130 ngspice runs each spend seconds loading models, and the charge bench repeated seven amplitudes in every mismatch sample.
      - high
      - 120 core-minutes for the whole of ``.ci/run``. Each configuration keeps its count of ngspice runs in a comment, every bench is one ngspice invocation for each corner and sample, the extra amplitudes live in the ``linearity`` bench, and ``make test`` runs each configuration once and prints its wall and CPU time.
-     - ``.ci/run`` timed under ``taskset -c 0,1``, with the table in ``doc/ci_budget.rst``. The CSA configurations add their run counts when they are written.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` on a fresh clone, with the table in ``doc/ci_budget.rst`` (under 1 core-minute today). The CSA configurations add their run counts when they are written, and stay open under ``csa-sg13g2:*`` and ``csa-sky130:*``.
    * - R4
      - The noise model leaves out the folding current sink.
      - A 40/1 µm SKY130 sink at 0.58 × gm_in is flicker-dominated even at 1 MHz and gives 453 e⁻ against 189 e⁻ from M_in. ``.noise`` reads about 500 e⁻ and an M_in-only model about 210 e⁻, a ratio of 0.42 against the 0.5 floor.
@@ -89,7 +89,7 @@ A second reading of the plan and the specification raised three more cases. We r
      - ``misses:review2-reset-gate``
    * - S2
      - About 1 nA of detector leakage or mean signal current shuts the CSA off.
-     - ``reset_current_sg13g2.sp`` and ``reset_current_sky130.sp``: with its gate fixed for 30 MΩ the reset device saturates at 0.92 nA (SG13G2) and 0.95 nA to 1.0 nA (SKY130), reaching 90 % of that at 54 mV to 66 mV. To carry 2 nA IN must rise 22 mV to 36 mV, and 49 mV to 79 mV for 5 nA, which M_in loses from its V_SG.
+     - ``reset_current_sg13g2.sp`` and ``reset_current_sky130.sp``: with its gate fixed for 30 MΩ the reset device saturates at 0.92 nA (SG13G2) and 0.95 nA to 1.0 nA (SKY130), reaching 90 % of that at 54 mV to 66 mV. The hand estimate (kT/q)/R_F at 27 °C is 0.86 nA, and (kT/q)·ln 10 is 60 mV. To carry 2 nA IN must rise 22 mV to 36 mV, and 49 mV to 79 mV for 5 nA, which M_in loses from its V_SG.
      - Up to 10 nA of leakage plus mean signal current, carried by a slow, feedback-controlled sink at IN. ``startup``, ``charge`` and ``noise`` run with it applied.
      - ``misses:review2-leakage``
    * - S3

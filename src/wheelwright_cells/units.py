@@ -5,10 +5,6 @@ Quantity = ureg.Quantity
 
 nm = ureg.nanometer
 um = ureg.micrometer
-fF = ureg.femtofarad
-pF = ureg.picofarad
-uA = ureg.microampere
-V = ureg.volt
 
 
 class UnitError(ValueError):
@@ -26,10 +22,6 @@ def length_nm(value, what="length"):
     if abs(exact - whole) > 1e-6:
         raise UnitError(f"{what} of {value} is not a whole number of nanometres")
     return int(whole)
-
-
-def microns(nanometres):
-    return nanometres / 1000.0
 
 
 def spice_um(nanometres):

@@ -1,4 +1,3 @@
-import math
 import tomllib
 from dataclasses import dataclass, field
 from importlib import resources
@@ -25,34 +24,28 @@ class Kit:
     rules_nm: dict = field(hash=False)
     area_rules_nm2: dict = field(hash=False)
 
+    def _look_up(self, table, name, what):
+        try:
+            return table[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no {what} {name}") from None
+
     def rule(self, name):
         """A length rule in nanometres, by its name in the kit's deck."""
-        try:
-            return self.rules_nm[name]
-        except KeyError:
-            raise KitError(f"kit {self.name} has no rule {name}") from None
+        return self._look_up(self.rules_nm, name, "rule")
 
     def area_rule(self, name):
         """An area rule in square nanometres."""
-        try:
-            return self.area_rules_nm2[name]
-        except KeyError:
-            raise KitError(f"kit {self.name} has no area rule {name}") from None
-
-    def layer(self, name):
-        try:
-            return self.layers[name]
-        except KeyError:
-            raise KitError(f"kit {self.name} has no layer {name}") from None
-
-    def device(self, role):
-        try:
-            return self.devices[role]
-        except KeyError:
-            raise KitError(f"kit {self.name} has no {role} device") from None
+        return self._look_up(self.area_rules_nm2, name, "area rule")
 
     def snap_up(self, nanometres):
-        return math.ceil(nanometres / self.grid_nm) * self.grid_nm
+        return -(-nanometres // self.grid_nm) * self.grid_nm
+
+    def layer(self, name):
+        return self._look_up(self.layers, name, "layer")
+
+    def device(self, role):
+        return self._look_up(self.devices, role, "device for")
 
 
 def parse_kit(text, source):

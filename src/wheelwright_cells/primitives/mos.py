@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from functools import cached_property
 
@@ -171,7 +172,9 @@ class Mos:
         first = self.columns[0]
         gate_cut = box(first.contact_x, strap_bottom + rule("Cnt.d"), first.contact_x + cut, strap_top - rule("Cnt.d"))
         sketch.add("Cont", gate_cut)
-        pad = gate_cut.enlarged(rule("Cnt.d"), rule("Cnt.d"))
+        pad_side = max(cut + 2 * rule("M1.c1"), self.kit.snap_up(math.isqrt(self.kit.area_rule("M1.d") - 1) + 1))
+        grow = self.kit.snap_up((pad_side - cut) // 2)
+        pad = gate_cut.enlarged(grow, grow)
         sketch.add("Metal1", pad)
         sketch.pin("G", pad)
 
