@@ -23,4 +23,4 @@ The figures below come from ``.ci/run`` on a fresh clone of main, pinned to two 
      - 38.6 s
      - 47.4 s
 
-The whole run uses under 1 core-minute of the 120. The CSA configurations, with about 180 ngspice runs each, will take most of the budget, and this table grows with them.
+A second run of the same command, on the final commit of the same day, took 54.4 s wall and 67.0 s of CPU, 22.4 s wall of it in the sign-off, so the figures move by about a third with the machine's load. The whole run uses under 1.2 core-minutes of the 120. The CSA configurations, with about 180 ngspice runs each, will take most of the budget, and this table grows with them.
