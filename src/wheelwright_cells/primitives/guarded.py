@@ -5,7 +5,7 @@ from wheelwright_cells.netlist import subckt
 from wheelwright_cells.primitives import RuleError
 from wheelwright_cells.primitives.mos import Mos
 from wheelwright_cells.primitives.ring import GuardRing
-from wheelwright_cells.units import length_nm, um
+from wheelwright_cells.units import length_nm, nm, um
 
 CONDUCTORS = ("Activ", "GatPoly", "Cont", "Metal1")
 RING_OF = {"n": ("substrate", "VSS"), "p": ("nwell", "VDD")}
@@ -41,7 +41,7 @@ class GuardedMos:
     def ring(self, sketch):
         core = sketch.bbox(CONDUCTORS)
         gap = length_nm(self.clearance)
-        enclosed = tuple(v * 1e-3 * um for v in (core.left - gap, core.bottom - gap, core.right + gap, core.top + gap))
+        enclosed = tuple(v * nm for v in (core.left - gap, core.bottom - gap, core.right + gap, core.top + gap))
         kind = RING_OF[self.device.polarity][0]
         return GuardRing(self.kit, kind, enclosed, self.ring_width, self.body)
 

@@ -181,7 +181,7 @@ class Mos:
         # source and drain columns
         stripe_bottom = stack_bottom - endcap
         source_top = stripe_bottom - rule("M1.e")
-        drain_bottom = strap_top + rule("M1.e")
+        drain_bottom = max(strap_top, pad.top) + rule("M1.e")
         spans = {"S": [], "D": []}
         for column in self.columns:
             x = column.contact_x
