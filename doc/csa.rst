@@ -156,3 +156,76 @@ IN is DC-coupled to the strip and collects holes, so the strip's leakage and the
 - The CSA carries up to 10 nA of leakage plus mean signal current at IN. Hits of 10 fC at 100 kHz alone average 1 nA.
 - A slow current sink at IN, controlled by a feedback loop from the DC level of OUT and much slower than τ_F, carries that current, so the reset device keeps its small-signal operating point.
 - The ``startup``, ``charge`` and ``noise`` benches run with that current applied as well as without it. The noise bench adds the sink's shot noise to the parallel noise term of the ENC equations.
+
+Leakage servo
+~~~~~~~~~~~~~
+
+The sink is an NMOS of 0.3/40 µm from IN to VSS (SK). Its gate S is the output of a PMOS-input transconductor (SA with its gate on IN, SB on OUT, both 2/2 µm) whose NMOS mirror load is two stacks of four 0.3/40 µm devices, and S integrates on C_s, 128 units of the block's MIM array (about 8 pF) to VSS. The tail ST (0.3/40 µm) is mirrored through TD from TN on BN and carries about 0.1 nA, so the transconductance is near 1 nS. The servo therefore drives the DC drop across the reset device towards zero with a time constant of C_s/(G_m gm_sink R_F).
+
+- Why so little current: an lv NMOS of 0.3/10 µm carries 25 pA to 250 pA with its gate on its source, at 27 °C and 85 °C, so a mirror load at tens of pA has no room for its diode. The loads are long stacks so that their diode still has some 60 mV to 120 mV of V_GS.
+- Why C_s and not more current: the time constant scales as C_s over the tail current, and the corners move R_F and the tail together. At 10 nA the ratio of the servo's time constant to τ_F is 44 at tt, 27.8 at ss and 45 at ff, against at least 20.
+- Why SX: while leakage holds the amplifier at its rail, the transconductor can only slew C_s at 0.1 nA, which takes tens of τ_s. SX, a PMOS from IN to S with its gate on OUT, conducts only while OUT lies a threshold below IN. It then charges C_s from IN, and the charge it takes is taken from the leakage. While the servo is in its range SX is off.
+- Power-up: C_s starts discharged, so the sink starts off, and in start-up without leakage IN lies below OUT, which holds S down.
+
+The transconductor's offset is systematic: the mirror's diode side has less V_DS than its output. The drop across the reset device at 10 nA is 2.9 mV at tt, 9.9 mV at ss and 0.4 mV at ff. With no leakage it is −1.9 mV at tt, and the sink carries 0.14 nA, of which 0.08 nA is M_in's own gate current into IN (``tests/cases/test_servo.py``).
+
+A fault of the benches showed up here. In the charge bench the copy that measures C_F holds IN and OUT at the operating point, so its own servo integrates that drop and rails. An operating point taken afterwards in the same run could land 10 mV to 40 mV off on OUT at ss. The bench now reads the circuit again (``reset``) after each C_F measurement.
+
+Figures with 10 nA into IN, from ``signoff sim signoff/csa-sg13g2.toml charge startup loop noise --schematic --samples 0`` on the tree of the commit that brought the servo (its subject begins "The CSA carries detector leakage"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - loop gain at 1 Hz
+     - 82.9 dB
+     - 79.3 dB
+     - 86.5 dB
+     - ≥ 66 dB
+   * - phase margin
+     - 84.4°
+     - 83.6°
+     - 85.2°
+     - ≥ 50°
+   * - charge gain error
+     - −0.51 %
+     - −0.37 %
+     - −0.96 %
+     - ±3 %
+   * - rise time
+     - 13.5 ns
+     - 14.4 ns
+     - 12.2 ns
+     - ≤ 40 ns
+   * - undershoot after 10 fC
+     - 2.4 %
+     - 3.8 %
+     - 1.9 %
+     - < 5 %
+   * - servo time constant, over τ_F
+     - 819 µs, 44
+     - 1071 µs, 27.8
+     - 353 µs, 45
+     - ≥ 20 τ_F
+   * - ENC at 5 pF
+     - 496 e⁻
+     - 534 e⁻
+     - 458 e⁻
+     - ≤ 900 e⁻
+   * - start-up within 10 τ_s
+     - settled
+     - settled
+     - settled
+     - settled
+
+Second figures:
+
+- The undershoot against τ_F/τ_s from the same sweep, the hand value for a second pole far below the first: 2.3 %, 3.6 % and 2.2 % against 2.4 %, 3.8 % and 1.9 %.
+- The time constant at tt against C_s/(G_m gm_sink R_F), with C_s from the drawn units at 62.46 fF and the transconductances and R_F from the same operating point: within a factor of 1.5 (``tests/cases/test_servo.py``).
+- The ENC that 10 nA adds in ``.noise``, in quadrature, against 2q(I_L + ΔI_servo) through the shaper's parallel term: 0.90 to 0.91 of the hand value (row ``enc_rise_hand``).
+
+The loop bench with and without the servo does not agree within 0.5 dB. At tt the Tian probe reads 82.60 dB on the block and 80.98 dB on the same netlist with the servo's devices taken out. Middlebrook at the same break reads 82.60 dB and the open loop 82.66 dB, and the difference is flat from 1 Hz to 1 kHz, so it lies in the amplifier's own gain rather than in the servo's path at low frequency. Its cause is not found yet. The case stays on ``misses:review2-leakage``.

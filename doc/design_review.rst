@@ -97,3 +97,31 @@ A second reading of the plan and the specification raised three more cases. We r
      - ``disc_pair_tt.sp`` and ``disc_pair_ss.sp``: with the gate at 0.59 V, 0.51 V or 0.44 V an ``nfet_01v8`` pair at 1 µA/µm to 20 µA/µm leaves its tail node 0.05 V to 0.43 V below VSS at tt and at ss, −40 °C. With the S1 fix OUT moves to 0.92 V to 1.45 V over the corners (``csa_level_sky130_ss.sp``, ``csa_level_sky130_ff.sp``), where an ``nfet_01v8_lvt`` pair leaves 0.14 V to 0.73 V for its tail and a PMOS pair leaves none.
      - NMOS low-threshold input pair with its tail sized for 0.14 V. Every ``disc`` figure runs with THR at OUT's level and 80 mV lower.
      - ``misses:review2-disc-threshold``
+
+Second review, later findings
+-----------------------------
+
+The second review also found faults in the plan's benches. Rows R10 and R14 came with the leakage servo. R11 to R13 are listed on ``signoff/pending`` until their parts are built or their runs are in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R10
+     - The loop probe leaves the leakage servo as an unbroken inner loop.
+     - A split that put only devices touching both IN and OUT on the feedback side kept the servo's sense input on the amplifier side. A behavioural deck read 72 dB without the servo, −18 dB with the sink at its offset and −58 dB at 10 nA, and Middlebrook at the same break agreed with it.
+     - high
+     - The amplifier side holds the devices with a drain or source on OUT and no terminal on IN. Everything else on OUT (reset device, C_F, the servo's sense input, C_L) is on the feedback side.
+     - ``tests/cases/test_loop.py``: the split of ``loop_amp_servo.spice`` puts the sense gate on the feedback side and leaves the gain within 0.5 dB of the case without a servo, and the old split reads at least 18 dB low. On the CSA the split puts SB and SX on the feedback side (``split.txt`` of each loop run). The loop bench at tt reads 82.60 dB with the servo and 80.98 dB on the same netlist with the servo's devices taken out. Middlebrook (82.60 dB) and the open loop (82.66 dB) agree with the Tian figure, so the break is sound, but the two netlists differ by 1.6 dB rather than 0.5 dB. The cause is not found yet, so it stays on ``misses:review2-leakage`` (see ``doc/csa.rst``).
+   * - R14
+     - The noise run with leakage leaves out the leakage's own shot noise.
+     - An ideal 10 nA source set by ``alter`` is noiseless, so 2qI_L, 5.8 times 4kT/(30 MΩ), would be missing from ``.noise`` while the model still agreed.
+     - medium
+     - The noise bench adds a resistor of 2kT/(qI_L) from IN to VSS with a noiseless VCCS of −1/R across it. The model's parallel term holds 2q(I_L + I_servo), the servo sink's own shot noise included.
+     - ``tests/cases/test_noise_bench.py`` (the shot resistor and its share) and ``tests/cases/test_servo.py`` (the rise against the hand value, and a missing or garbled figure). The row ``enc_rise_hand`` of ``signoff/csa-sg13g2.toml`` holds the ENC that 10 nA adds in ``.noise``, in quadrature, within 30 % of 2q(I_L + ΔI_servo) through the shaper's parallel term. On the schematic it reads 0.90 to 0.91 at tt, ss and ff.

@@ -389,21 +389,20 @@ def surroundings(setup):
         f"Bibias ibias_sink 0 I = {IBIAS_NOMINAL:.6g}*" + clip.format("ibias_sink"),
         "Virst irst irst_sink 0",
         f"Birst irst_sink 0 I = {setup.irst:.6g}*" + clip.format("irst_sink"),
+        "Ileak 0 in dc 0",
         " ".join(["Xdut", *nodes, "out_amp", setup.cell]),
     ]
 
 
-OPERATING_POINT = [
-    "op",
-    "let ibias_pin_v = v(ibias)",
-    "let ibias_delivered_a = i(vibias)",
-    "let irst_pin_v = v(irst)",
-    "let irst_delivered_a = i(virst)",
-    "print ibias_pin_v",
-    "print ibias_delivered_a",
-    "print irst_pin_v",
-    "print irst_delivered_a",
-]
+def operating_point(tail=""):
+    names = {"ibias_pin_v": "v(ibias)", "ibias_delivered_a": "i(vibias)",
+             "irst_pin_v": "v(irst)", "irst_delivered_a": "i(virst)"}
+    return ["op", *(f"let {name}{tail} = {value}" for name, value in names.items()),
+            *(f"print {name}{tail}" for name in names)]
+
+
+OPERATING_POINT = operating_point()
+LEAKAGE = 10e-9                          # A into IN for the second pass
 
 
 def deck(setup, title, probe, control):
@@ -487,12 +486,12 @@ def columns(path, names):
     return data[:, 0], vectors
 
 
-def sinks(log):
+def sinks(log, tail=""):
     return {
-        "ibias_v": printed(log, "ibias_pin_v"),
-        "ibias_ua": printed(log, "ibias_delivered_a") * 1e6,
-        "irst_v": printed(log, "irst_pin_v"),
-        "irst_na": printed(log, "irst_delivered_a") * 1e9,
+        "ibias_v": printed(log, f"ibias_pin_v{tail}"),
+        "ibias_ua": printed(log, f"ibias_delivered_a{tail}") * 1e6,
+        "irst_v": printed(log, f"irst_pin_v{tail}"),
+        "irst_na": printed(log, f"irst_delivered_a{tail}") * 1e9,
     }
 
 
@@ -523,22 +522,35 @@ def middlebrook_gain(voltage_run, current_run):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
-def tian(setup, folder):
-    # The current goes into the probe's + side, as tian_gain assumes.
-    probe = ["Vprobe out out_amp dc 0 ac 1", "Iprobe 0 out dc 0 ac 0"]
-    control = [
+def tian_runs(tail=""):
+    return [
         f"ac {SWEEP}",
-        "wrdata voltage_run.txt v(out) i(vprobe)",
+        f"wrdata voltage_run{tail}.txt v(out) i(vprobe)",
         "alter @vprobe[acmag] = 0",
         "alter @iprobe[acmag] = 1",
         f"ac {SWEEP}",
-        "wrdata current_run.txt v(out) i(vprobe)",
+        f"wrdata current_run{tail}.txt v(out) i(vprobe)",
     ]
+
+
+def tian(setup, folder, leakage=False):
+    """Sinks, frequency and loop gain; with leakage, those of a second pass at 10 nA into IN as well."""
+    # The current goes into the probe's + side, as tian_gain assumes.
+    probe = ["Vprobe out out_amp dc 0 ac 1", "Iprobe 0 out dc 0 ac 0"]
+    control = tian_runs()
+    tails = [""]
+    if leakage:
+        control += [f"alter ileak dc = {LEAKAGE:g}", "alter @iprobe[acmag] = 0", "alter @vprobe[acmag] = 1",
+                    *operating_point("_leak"), *tian_runs("_leak")]
+        tails.append("_leak")
     title = "loop gain, Tian probe at the split of OUT"
     log = simulate(folder, "tian", deck(setup, title, probe, control), setup.environment)
-    frequency, voltage_run = columns(folder / "voltage_run.txt", ["v(out)", "i(vprobe)"])
-    _, current_run = columns(folder / "current_run.txt", ["v(out)", "i(vprobe)"])
-    return sinks(log), frequency, tian_gain(voltage_run, current_run)
+    passes = []
+    for tail in tails:
+        frequency, voltage_run = columns(folder / f"voltage_run{tail}.txt", ["v(out)", "i(vprobe)"])
+        _, current_run = columns(folder / f"current_run{tail}.txt", ["v(out)", "i(vprobe)"])
+        passes.append((sinks(log, tail), frequency, tian_gain(voltage_run, current_run)))
+    return passes if leakage else passes[0]
 
 
 def middlebrook(setup, folder):
@@ -641,14 +653,17 @@ def prepare(environment, cell):
 def run(arguments, environment):
     folder, setup = prepare(environment, arguments.cell)
 
-    operating_point, frequency, gain = tian(setup, folder)
-    for name, value in operating_point.items():
-        show(name, value)
-    check_sinks(operating_point, setup.irst)
-    loop = loop_figures(frequency, gain)
-    show("gain_db", loop.gain_db)
-    show("phase_margin_deg", loop.phase_margin_deg)
-    show("unity_mhz", loop.unity_mhz)
+    passes = tian(setup, folder, leakage=True) if arguments.leakage else [tian(setup, folder)]
+    for (sinks_at, frequency, gain), tail in zip(passes, ["", "_leak"]):
+        for name, value in sinks_at.items():
+            show(f"{name}{tail}", value)
+        check_sinks(sinks_at, setup.irst)
+        figures = loop_figures(frequency, gain)
+        show(f"gain_db{tail}", figures.gain_db)
+        show(f"phase_margin_deg{tail}", figures.phase_margin_deg)
+        show(f"unity_mhz{tail}", figures.unity_mhz)
+        if not tail:
+            loop = figures
 
     if arguments.middlebrook:
         operating_point, frequency, gain = middlebrook(setup, folder / "middlebrook")
@@ -686,6 +701,9 @@ def main(argv=None, environment=None):
     parser.add_argument("--open-loop", action="store_true",
                         help="also run the open loop with a DC-preserving break (1 GH, 1 F), "
                              f"which must agree to {OPEN_LOOP_TOLERANCE_DB:g} dB at 1 Hz; for the schematic")
+    parser.add_argument("--leakage", action="store_true",
+                        help=f"run the Tian probe again in the same invocation with {LEAKAGE * 1e9:g} nA into IN, "
+                             "printing its figures with the suffix _leak")
     arguments = parser.parse_args(argv)
     try:
         run(arguments, os.environ if environment is None else environment)

@@ -3,7 +3,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -68,6 +68,7 @@ class Devices:
     reset: list        # channel between IN and OUT
     feedback: list     # MIM units between IN and OUT
     drain: str         # the folding node
+    servo: list = field(default_factory=list)   # the leakage servo's devices with a channel end on IN
 
 
 def is_mos(element):
@@ -83,7 +84,7 @@ def find_devices(cell):
 
     Drain and source are taken either way round, as an extraction may swap them finger by finger.
     """
-    input_net, output, ground = (loop.port(cell, name) for name in ("IN", "OUT", "VSS"))
+    input_net, output, ground, supply = (loop.port(cell, name) for name in ("IN", "OUT", "VSS", "VDD"))
     ports = {port.lower() for port in cell.ports}
     mos = [e for e in cell.elements if is_mos(e)]
 
@@ -92,9 +93,11 @@ def find_devices(cell):
         return (loop.is_piece(a, first) and loop.is_piece(b, second)) or \
                (loop.is_piece(a, second) and loop.is_piece(b, first))
 
-    inputs = [e for e in mos if loop.is_piece(e.nodes[1], input_net)]
+    # The input device has its source on the supply; the servo's sense device has its gate on IN too.
+    inputs = [e for e in mos if loop.is_piece(e.nodes[1], input_net)
+              and any(loop.is_piece(n, supply) for n in channel(e))]
     if not inputs:
-        raise NetlistError(f"no device of {cell.name} has its gate on {input_net}")
+        raise NetlistError(f"no device of {cell.name} has its gate on {input_net} and its channel on {supply}")
     nets = {frozenset(n.lower() for n in channel(e)) for e in inputs}
     if len(nets) > 1:
         names = ", ".join(e.name for e in inputs)
@@ -117,7 +120,9 @@ def find_devices(cell):
                 and {n.lower() for n in e.nodes} == {input_net.lower(), output.lower()}]
     if not feedback:
         raise NetlistError(f"no {MIM} of {cell.name} lies between {input_net} and {output}")
-    return Devices(inputs, sinks, resets, feedback, drain)
+    servo = [e for e in mos if e not in resets and e not in inputs and not loop.is_piece(e.nodes[1], input_net)
+             and any(loop.is_piece(n, input_net) for n in channel(e))]
+    return Devices(inputs, sinks, resets, feedback, drain, servo)
 
 
 def groups(devices):
@@ -209,6 +214,8 @@ def operating_point(bench, leak):
         values[f"reset_{k}_gds{tail}"] = f"@{mos_path(element)}[gds]"
     for k, element in enumerate(bench.devices.feedback):
         values[f"cf_{k}{tail}"] = f"@{capacitor_path(element)}[capacitance]"
+    for k, element in enumerate(bench.devices.servo):
+        values[f"servo_{k}_id{tail}"] = f"@{mos_path(element)}[ids]"
     lines = ["op"]
     lines += [f"let {name} = {expression}" for name, expression in values.items()]
     lines += [f"print {name}" for name in values]
@@ -221,7 +228,7 @@ def device_vectors(bench, leak):
         for element in members:
             name = f"onoise_{mos_path(element)}"
             vectors += [name, *(f"{name}_{source}" for source in (WHITE_SOURCE, *GATE_SOURCES))]
-    vectors += [f"onoise_{mos_path(element)}" for element in bench.devices.reset]
+    vectors += [f"onoise_{mos_path(element)}" for element in bench.devices.reset + bench.devices.servo]
     if leak:
         vectors.append("onoise_rshot")
     return vectors
@@ -281,7 +288,7 @@ def deck(bench):
         lines.append(f"Iinject_{role} {ends[0]} {ends[1]} dc 0 ac 0")
     if bench.leakage:
         # Open until the second pass, where the VCCS cancels the resistor's current and leaves its noise.
-        lines += ["Ileak 0 in dc 0", f"Rshot in 0 {OPEN:g}", "Gshot in 0 in 0 0"]
+        lines += [f"Rshot in 0 {OPEN:g}", "Gshot in 0 in 0 0"]
     lines += shaper_lines("out")
 
     control = ["set wr_singlescale", "set wr_vecnames", *analyses(bench, False)]
@@ -313,8 +320,12 @@ def table(path, names):
     return columns
 
 
-def integrate(frequency, density, what="the noise"):
-    """Integral of a density over its sweep, trapezoidal in log frequency; fails unless both ends are spent."""
+def integrate(frequency, density, what="the noise", reference=0.0):
+    """Integral of a density over its sweep, trapezoidal in log frequency; fails unless both ends are spent.
+
+    A part of a larger total gives that total as reference, and its ends are judged against the larger
+    of the two, so a part too small to move the total need not converge on its own.
+    """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 3:
@@ -335,8 +346,9 @@ def integrate(frequency, density, what="the noise"):
     total = float(parts.sum())
     if total <= 0:
         raise BenchError("the noise spectrum integrates to zero")
-    lowest = float(parts[logarithm[1:] <= logarithm[0] + decade * (1 + 1e-9)].sum()) / total
-    highest = float(parts[logarithm[:-1] >= logarithm[-1] - decade * (1 + 1e-9)].sum()) / total
+    judged = max(total, equations.number(reference, "the reference integral", least="non-negative"))
+    lowest = float(parts[logarithm[1:] <= logarithm[0] + decade * (1 + 1e-9)].sum()) / judged
+    highest = float(parts[logarithm[:-1] >= logarithm[-1] - decade * (1 + 1e-9)].sum()) / judged
     if max(lowest, highest) > TAIL_LIMIT:
         raise BenchError(f"the integral of {what} does not converge within {frequency[0]:g} Hz to "
                          f"{frequency[-1]:g} Hz: its lowest decade holds {100 * lowest:.3g} % and its highest {100 * highest:.3g} %, "
@@ -421,8 +433,12 @@ def drain_noise(folder, tail, spectrum, role, members, gm):
     return equations.NoiseDevice(gm=gm, white=white, at_1khz=total_low, at_10khz=total_high, name=role)
 
 
-def noise_model(input_device, sink_device, reset_conductance, c_gg, c_det, c_f, temperature, leakage=0.0):
+def noise_model(input_device, sink_device, reset_conductance, c_gg, c_det, c_f, temperature, leakage=0.0,
+                servo_current=0.0):
     """ENC of the thesis's equation (2.36) with Table 2.2 for CR-RC^2, and each device's share, in e-.
+
+    The parallel term holds 4kT/R of the reset device, the leakage's shot noise 2qI_L and the servo
+    sink's, 2q times the current that the servo's devices carry out of IN.
 
     The thesis is *Integrated front-end systems for charged-particle detection applying gain-boosting
     techniques*, Section 2.7. C_F is an argument because an extracted block's must be measured.
@@ -432,13 +448,14 @@ def noise_model(input_device, sink_device, reset_conductance, c_gg, c_det, c_f, 
     own = {"min": equations.device_noise(input_device, input_device.gm),
            "sink": equations.device_noise(sink_device, input_device.gm)}
     reset = equations.parallel_noise(temperature, resistance=1 / conductance)
-    a = reset + (equations.parallel_noise(temperature, leakage=leakage) if leakage else 0.0)
+    shot = leakage + equations.number(servo_current, "the servo's current", least="non-negative")
+    a = reset + (equations.parallel_noise(temperature, leakage=shot) if shot else 0.0)
     series = equations.series_noise([input_device, sink_device])
     total = equations.enc(SHAPER, a, series.b, series.a_f, c_t, c_f, T_P).total
 
     shares = {role: equations.enc(SHAPER, 0.0, part.b, part.a_f, c_t, c_f, T_P).total for role, part in own.items()}
     shares["reset"] = equations.enc(SHAPER, reset, 0.0, 0.0, c_t, c_f, T_P).total
-    if leakage:
+    if shot:
         shares["shot"] = equations.enc(SHAPER, a - reset, 0.0, 0.0, c_t, c_f, T_P).total
     return Model(total, shares)
 
@@ -494,8 +511,9 @@ def figures(bench, folder, log, leak):
     c_gg = sum(read(f"min_{k}_cgg") for k in range(len(devices.input)))
     conductance = sum(read(f"reset_{k}_gds") for k in range(len(devices.reset)))
     c_f = sum(read(f"cf_{k}") for k in range(len(devices.feedback)))
+    servo_current = sum(abs(read(f"servo_{k}_id")) for k in range(len(devices.servo)))
     model = noise_model(measured["min"], measured["sink"], conductance, c_gg, dict(DETECTORS)[NOMINAL], c_f,
-                        bench.temperature, LEAKAGE if leak else 0.0)
+                        bench.temperature, LEAKAGE if leak else 0.0, servo_current)
     result["enc_model_e"] = model.total
     result["enc_model_ratio"] = model.total / enc[NOMINAL]
     for role, share in model.shares.items():
@@ -503,11 +521,14 @@ def figures(bench, folder, log, leak):
 
     # .noise's own share of each modelled device, and of everything else
     per_electron = scale[NOMINAL][0]
-    contributions = {"min": devices.input, "sink": devices.sink, "reset": devices.reset}
+    contributions = {"min": devices.input, "sink": devices.sink, "reset": devices.reset, "servo": devices.servo}
     modelled = 0.0
+    total_square = (enc[NOMINAL] * per_electron) ** 2
     for role, members in contributions.items():
-        square = sum(integrate(spectrum["scale"], spectrum[f"onoise_{mos_path(e)}"] ** 2, f"the noise of {e.name}")
-                     for e in members)
+        # The servo's devices are judged against the total, of which they are a small part.
+        reference = total_square if role == "servo" else 0.0
+        square = sum(integrate(spectrum["scale"], spectrum[f"onoise_{mos_path(e)}"] ** 2, f"the noise of {e.name}",
+                               reference) for e in members)
         result[f"noise_{role}_e"] = math.sqrt(square) / per_electron
         modelled += square
     if leak:
@@ -527,6 +548,8 @@ def figures(bench, folder, log, leak):
     result["c_gg_pf"] = c_gg * 1e12
     result["c_f_pf"] = c_f * 1e12
     result["r_reset_mohm"] = 1e-6 / conductance
+    result["servo_na"] = servo_current * 1e9
+    result["c_t_pf"] = (c_gg + dict(DETECTORS)[NOMINAL]) * 1e12
     return {f"{name}{tail}": number for name, number in result.items()}
 
 
@@ -579,9 +602,41 @@ def run(arguments, environment):
     folder, bench = prepare(environment, arguments.cell, arguments.leakage)
     log = simulate(folder, deck(bench), bench.setup.environment)
     passes = [False, True] if arguments.leakage else [False]
+    printed = {}
     for leak in passes:
         for name, number in figures(bench, folder, log, leak).items():
             loop.show(name, number)
+            printed[name] = number
+    # Without a servo the leakage moves the operating point, and the rise is no shot-noise figure.
+    if arguments.leakage and bench.devices.servo:
+        for name, number in leakage_rise(printed, bench.temperature).items():
+            loop.show(name, number)
+
+
+def leakage_rise(printed, temperature):
+    """The ENC that 10 nA adds in .noise, in quadrature, against the hand value: the shot noise of the
+    leakage and of the servo's added current, 2q(I_L + dI_servo), through the shaper's parallel term."""
+    def figure(name):
+        if name not in printed:
+            raise BenchError(f"the bench printed no {name}")
+        try:
+            value = float(printed[name])
+        except (TypeError, ValueError):
+            raise BenchError(f"{name} reads {printed[name]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} reads {value}, not a finite number")
+        return value
+
+    enc_leak, enc_clean = figure("enc_e_leak"), figure("enc_e")
+    rise_square = enc_leak ** 2 - enc_clean ** 2
+    if rise_square <= 0:
+        raise BenchError(f"the ENC with leakage, {enc_leak:.4g} e-, is not above the ENC without, {enc_clean:.4g} e-")
+    added = max(figure("servo_na_leak") - figure("servo_na"), 0.0) * 1e-9
+    a = equations.parallel_noise(temperature, leakage=LEAKAGE + added)
+    hand = equations.enc(SHAPER, a, 0.0, 0.0, figure("c_t_pf_leak") * 1e-12, figure("c_f_pf_leak") * 1e-12,
+                         T_P).total
+    rise = math.sqrt(rise_square)
+    return {"enc_rise_e_leak": rise, "enc_rise_hand_e_leak": hand, "enc_rise_ratio_leak": rise / hand}
 
 
 def main(argv=None, environment=None):

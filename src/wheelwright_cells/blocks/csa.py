@@ -11,6 +11,12 @@ from wheelwright_cells.units import Quantity, length_nm, spice_um, um, ureg
 PORTS = ("VDD", "VSS", "IN", "OUT", "INJ", "IBIAS", "IRST")
 IBIAS = 10 * ureg.microampere
 
+# groups of the MimArray and their (top, bottom) plates
+PLATES = {"cf": ("IN", "OUT"), "cinj": ("IN", "INJ"), "cs": ("S", "VSS")}
+
+# series stacks of the leakage servo: inner-net prefix and device count
+STACKS = {"LA": 4, "LB": 4}
+
 
 @dataclass(frozen=True)
 class Device:
@@ -39,6 +45,14 @@ class Csa:
     C_F and C_inj are groups of one MimArray, top plates on IN. The sink's gate is held
     behind a low-pass filter, because the bias chain's noise reaches the sink 22.5 times
     amplified by the mirror ratio.
+
+    The leakage servo is a PMOS-input transconductor at about 0.1 nA that compares IN with OUT,
+    so the DC drop across the reset device, and integrates on C_s (group cs of the same
+    array, to VSS). Its output S is the gate of a long NMOS from IN to VSS, which
+    carries the detector's leakage. C_s starts discharged, so the sink powers up off. A
+    PMOS from IN to S with its gate on OUT conducts only while OUT lies far below IN, as
+    when leakage has driven the amplifier to its rail, and charges C_s from IN until the
+    transconductor takes over.
     """
 
     kit: Kit
@@ -55,7 +69,7 @@ class Csa:
         roles = [d.role for d in self.devices]
         if len(set(roles)) != len(roles):
             raise RuleError(f"device names repeat: {roles}")
-        nets = set(PORTS) | {"X", "GC", "Y", "BN", "BNF", "BP2", "R", "W"}
+        nets = set(PORTS) | {"X", "GC", "Y", "BN", "BNF", "BP2", "R", "W", "S", "ST", "SA", "TD"} | set(self.stack_nets)
         for device in self.devices:
             if not isinstance(device.mos, Mos):
                 raise RuleError(f"{device.role} is not a Mos")
@@ -63,14 +77,19 @@ class Csa:
                 if terminal not in nets:
                     raise RuleError(f"{device.role} names an unknown net {terminal}")
         groups = dict(self.capacitors.groups)
-        if set(groups) != {"cf", "cinj"}:
-            raise RuleError(f"the CSA's array holds groups cf and cinj, not {sorted(groups)}")
+        if set(groups) != set(PLATES):
+            raise RuleError(f"the CSA's array holds groups {', '.join(PLATES)}, not {sorted(groups)}")
         if not self.irst.check("[current]") or self.irst.to("A").magnitude <= 0:
             raise RuleError(f"IRST nominal {self.irst} is not a positive current")
 
     @property
     def ports(self):
         return PORTS
+
+    @property
+    def stack_nets(self):
+        """The inner nets of the servo's series stacks, named by stack and place."""
+        return [f"{prefix}{k}" for prefix, count in STACKS.items() for k in range(1, count)]
 
     def device(self, role):
         return next(d for d in self.devices if d.role == role)
@@ -84,11 +103,18 @@ class Csa:
         filter_side = spice_um(length_nm(self.filter_capacitor))
         lines.append(f"XCBN BNF VSS {self.kit.device('mim')} w={filter_side} l={filter_side}")
 
-        lines += self.capacitors.spice_lines({"cf": ("IN", "OUT"), "cinj": ("IN", "INJ")})
+        lines += self.capacitors.spice_lines(PLATES)
         return lines
 
     def spice(self):
         return subckt(self.name, self.ports, self.spice_lines())
+
+
+def stack(role, prefix, mos, top, bottom, gate):
+    """Devices in series from top to bottom with one gate, through inner nets prefix1, prefix2 ..."""
+    count = STACKS[prefix]
+    nets = [top, *(f"{prefix}{k}" for k in range(1, count)), bottom]
+    return [Device(f"{role}{k + 1}", mos, nets[k], gate, nets[k + 1]) for k in range(count)]
 
 
 def csa_sg13g2():
@@ -131,8 +157,21 @@ def csa_sg13g2():
         Device("SU", mos("n", 2, 0.5, 1), "BN", "W", "BNF"),
         Device("CW", mos("p", 10, 10, 8), "W", "VDD", "W", body="W"),
         Device("WD", mos("n", 0.5, 10, 1), "W", "BN", "VSS"),
+
+        # leakage servo: PMOS pair at about 0.1 nA, its tail mirrored from BN through TD, NMOS stack loads
+        Device("TN", mos("n", 0.3, 10, 1), "TD", "BN", "VSS"),
+        Device("TD", mos("p", 10, 1, 1), "TD", "TD", "VDD"),
+        Device("ST", mos("p", 0.3, 40, 1), "ST", "TD", "VDD"),
+        Device("SA", mos("p", 2, 2, 1), "SA", "IN", "ST"),
+        Device("SB", mos("p", 2, 2, 1), "S", "OUT", "ST"),
+        *stack("SLA", "LA", mos("n", 0.3, 40, 1), "SA", "VSS", "SA"),
+        *stack("SLB", "LB", mos("n", 0.3, 40, 1), "S", "VSS", "SA"),
+
+        # the leakage sink from IN, and the acquisition device that charges C_s while OUT is at its rail
+        Device("SK", mos("n", 0.3, 40, 1), "IN", "S", "VSS"),
+        Device("SX", mos("p", 0.3, 5, 1), "S", "OUT", "IN"),
     )
-    capacitors = MimArray(kit, 6.4 * um, (("cf", 8), ("cinj", 1)))
+    capacitors = MimArray(kit, 6.4 * um, (("cf", 8), ("cinj", 1), ("cs", 128)))
     bias_filter = Resistor(kit, 0.5 * um, 15 * um, 20)
     return Csa(kit, devices, capacitors, irst=25 * ureg.nanoampere, bias_filter=bias_filter,
                filter_capacitor=50 * um)

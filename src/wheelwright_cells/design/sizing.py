@@ -22,6 +22,10 @@ UNIT_EDGE = 40e-18
 # devices that are not meant to be saturated: the reset in triode, and the power-on bypass, whose switch
 # and drain sit at zero V_DS and whose capacitor is a MOS with its channel on one node
 TRIODE = {"RST", "SU", "WD", "CW"}
+# The leakage servo runs at about 0.1 nA in weak inversion. Its load stacks are one long device each, drawn
+# as four in series, so no member is saturated alone; the diode side sits at V_DS = V_GS. TD is a diode at
+# 50 nA, SX the acquisition device, off while the servo is in its range. None is judged by the margin.
+TRIODE |= {f"SL{side}{k}" for side in "AB" for k in range(1, 5)} | {"TD", "SX"}
 
 
 @dataclass(frozen=True)

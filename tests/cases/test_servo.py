@@ -1,0 +1,131 @@
+import math
+
+import pytest
+
+from ngspice_run import committed, read_figures, simulate
+from wheelwright_cells.benches import noise
+from wheelwright_cells.benches.loop import BenchError
+from wheelwright_cells.blocks.csa import csa_sg13g2
+from test_mim_bench import UNIT_FF
+
+# The leakage servo of the committed CSA at tt, 27 C, 1.2 V: operating points at 0, 1 and 10 nA into IN,
+# and the servo's time constant from the IN-to-OUT band pass at 10 nA, in one ngspice run.
+LEAKS_NA = (0, 1, 10)
+RESIDUAL_NA = 0.1          # what the reset may still carry once the servo has settled (architecture)
+TAU_FACTOR = 1.5           # the issue's agreement of the measured time constant with the hand value
+
+DECK = """* leakage servo of the CSA at 0, 1 and 10 nA
+Vdd vdd 0 {vdd}
+Xdut vdd 0 in out 0 ibias irst csa
+Cdet in 0 5p
+Cl out 0 1p
+Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
+Birst irst 0 I = 25n*min(max(v(irst)/0.1, 0), 1)
+Ileak 0 in dc 0 ac 0
+.control
+%s
+alter @ileak[acmag] = 1
+ac dec 40 0.1 10meg
+let zout = mag(v(out))
+meas ac zpeak max zout
+let zcorner = zpeak/sqrt(2)
+set zcornerv = "$&zcorner"
+meas ac f_servo when zout=$zcornerv rise=1
+let tau_s_us = 1e6/(2*pi*f_servo)
+print tau_s_us
+.endc
+.end
+"""
+
+
+def point(leak):
+    return "\n".join([
+        f"alter ileak dc = {leak}n",
+        "op",
+        f"let sink_na_{leak} = @n.xdut.xsk.nsg13_lv_nmos[ids]*1e9",
+        f"let reset_na_{leak} = @n.xdut.xrst.nsg13_lv_pmos[ids]*1e9",
+        f"let gm_sense_{leak} = @n.xdut.xsb.nsg13_lv_pmos[gm]",
+        f"let gm_sink_{leak} = @n.xdut.xsk.nsg13_lv_nmos[gm]",
+        f"let gds_reset_{leak} = @n.xdut.xrst.nsg13_lv_pmos[gds]",
+        *(f"print {name}_{leak}" for name in ("sink_na", "reset_na", "gm_sense", "gm_sink", "gds_reset")),
+    ])
+
+
+@pytest.fixture(scope="module")
+def servo(tmp_path_factory, models, ngspice):
+    deck = DECK % "\n".join(point(leak) for leak in LEAKS_NA)
+    extra = [f".lib {models}/models/cornerRES.lib res_typ", f".lib {models}/models/cornerCAP.lib cap_typ"]
+    log = simulate(tmp_path_factory.mktemp("servo") / "run", deck, models, ngspice, [committed("csa")], extra=extra)
+    names = [f"{name}_{leak}" for leak in LEAKS_NA
+             for name in ("sink_na", "reset_na", "gm_sense", "gm_sink", "gds_reset")]
+    return read_figures(log, names + ["tau_s_us"])
+
+
+@pytest.mark.parametrize("leak", LEAKS_NA)
+def test_settled_sink_carries_the_applied_leakage(servo, leak):
+    # The reset's own DC current is what the servo leaves; the sink carries the rest, the leakage and the
+    # block's own current into IN (M_in's gate current), which the no-leakage point shows.
+    assert abs(servo[f"reset_na_{leak}"]) < RESIDUAL_NA
+    added = servo[f"sink_na_{leak}"] - servo["sink_na_0"]
+    assert added == pytest.approx(leak, abs=2 * RESIDUAL_NA)
+
+
+def test_sink_without_leakage_is_near_off(servo):
+    assert servo["sink_na_0"] < 2 * RESIDUAL_NA
+
+
+def test_time_constant_against_hand_calculation(servo):
+    # tau_s = C_s / (G_m gm_sink R_F): C_s drawn (its units times the hand value of one unit), the sense
+    # pair's transconductance, the sink's, and the reset's resistance at the same operating point.
+    units = dict(csa_sg13g2().capacitors.groups)["cs"]
+    c_s = units * UNIT_FF * 1e-15
+    hand_us = 1e6 * c_s * servo["gds_reset_10"] / (servo["gm_sense_10"] * servo["gm_sink_10"])
+    ratio = servo["tau_s_us"] / hand_us
+    assert 1 / TAU_FACTOR < ratio < TAU_FACTOR, (servo["tau_s_us"], hand_us)
+
+
+def test_time_constant_a_factor_of_2_off_is_caught(servo):
+    units = dict(csa_sg13g2().capacitors.groups)["cs"]
+    hand_us = 1e6 * units * UNIT_FF * 1e-15 * servo["gds_reset_10"] / (servo["gm_sense_10"] * servo["gm_sink_10"])
+    for wrong in (2 * hand_us, hand_us / 2):
+        ratio = servo["tau_s_us"] / wrong
+        assert not (1 / TAU_FACTOR < ratio < TAU_FACTOR)
+
+
+# THE NOISE BENCH'S LEAKAGE RISE
+
+PRINTED = {"enc_e": 470.0, "enc_e_leak": 490.0, "servo_na": 0.15, "servo_na_leak": 10.1,
+           "c_t_pf_leak": 5.7, "c_f_pf_leak": 0.5}
+
+
+def test_rise_against_hand_value():
+    figures = noise.leakage_rise(PRINTED, 27.0)
+    assert figures["enc_rise_e_leak"] == pytest.approx(math.sqrt(490.0 ** 2 - 470.0 ** 2))
+    assert figures["enc_rise_ratio_leak"] == pytest.approx(figures["enc_rise_e_leak"] / figures["enc_rise_hand_e_leak"])
+
+
+def test_rise_hand_value_grows_with_the_servo_current():
+    more = dict(PRINTED, servo_na_leak=20.1)
+    assert noise.leakage_rise(more, 27.0)["enc_rise_hand_e_leak"] > noise.leakage_rise(PRINTED, 27.0)["enc_rise_hand_e_leak"]
+
+
+@pytest.mark.parametrize("change", [
+    {"enc_e_leak": 470.0},                 # no rise
+    {"enc_e_leak": 460.0},                 # a fall, the passes in the wrong order
+])
+def test_rise_that_is_not_a_rise_fails(change):
+    with pytest.raises(BenchError, match="not above"):
+        noise.leakage_rise(dict(PRINTED, **change), 27.0)
+
+
+@pytest.mark.parametrize("name", ["enc_e_leak", "servo_na_leak", "c_t_pf_leak"])
+def test_missing_leakage_figure_fails(name):
+    printed = {k: v for k, v in PRINTED.items() if k != name}
+    with pytest.raises(BenchError, match=name):
+        noise.leakage_rise(printed, 27.0)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "12e-"])
+def test_garbled_leakage_figure_fails(value):
+    with pytest.raises(BenchError, match="servo_na_leak"):
+        noise.leakage_rise(dict(PRINTED, servo_na_leak=value), 27.0)
