@@ -229,3 +229,7 @@ Second figures:
 - The ENC that 10 nA adds in ``.noise``, in quadrature, against 2q(I_L + ΔI_servo) through the shaper's parallel term: 0.90 to 0.91 of the hand value (row ``enc_rise_hand``).
 
 The loop bench with and without the servo does not agree within 0.5 dB. At tt the Tian probe reads 82.60 dB on the block and 80.98 dB on the same netlist with the servo's devices taken out. Middlebrook at the same break reads 82.60 dB and the open loop 82.66 dB, and the difference is flat from 1 Hz to 1 kHz, so it lies in the amplifier's own gain rather than in the servo's path at low frequency. Its cause is not found yet. The case stays on ``misses:review2-leakage``.
+
+The fault ``rgc_input_open`` of ``signoff/csa-sg13g2.toml`` opens the auxiliary amplifier's input in the generator (``tests/faults/rgc_input_open.patch``). On the schematic at tt the loop bench then reads 37.5 dB and 37.4 dB with 10 nA, against 82.6 dB and 82.9 dB, and the ``open_loop_gain`` row fails (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner tt`` on a patched copy). The open gate settles where the model's gate currents put it.
+
+With no leakage the servo's sink carries 45 pA to 0.73 nA over the conditions of ``make sizing`` (``doc/csa_sizing.rst``); the most, at the fast-hot crossing, is mostly M_in's gate current at 85 °C.

@@ -26,6 +26,7 @@ TRIODE = {"RST", "SU", "WD", "CW"}
 # as four in series, so no member is saturated alone; the diode side sits at V_DS = V_GS. TD is a diode at
 # 50 nA, SX the acquisition device, off while the servo is in its range. None is judged by the margin.
 TRIODE |= {f"SL{side}{k}" for side in "AB" for k in range(1, 5)} | {"TD", "SX"}
+SERVO_SATURATED = ("ST", "SA", "SB", "SK")
 
 
 @dataclass(frozen=True)
@@ -272,6 +273,31 @@ def report_text(rows, errors, command):
             f"     - {(margins['CASN'] - swing) * 1e3:.0f} mV",
             f"     - {resistance / 1e6:.1f} MOhm, {tau * 1e6:.1f} us",
             f"     - {start_current * 1e6:.2f} uA, {settle * 1e6:.1f} us",
+        ]
+    lines += [
+        "",
+        "The leakage servo at the same operating points, with no leakage: the tail current, the sense pair's "
+        "transconductance G_m, the sink's current and the least margin of the saturated servo devices (ST, SA, "
+        "SB, SK). Its mirror loads and TD are not judged by the margin (``TRIODE`` in ``design/sizing.py``).",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - condition",
+        "     - tail",
+        "     - G_m",
+        "     - sink",
+        "     - least servo margin",
+    ]
+    for condition, values, points, resistance, tau, start_current, settle, swing, prediction in rows:
+        servo = {role: points[role]["vds"] - points[role]["vdsat"] for role in SERVO_SATURATED}
+        weakest = min(servo, key=servo.get)
+        lines += [
+            f"   * - {condition.label}",
+            f"     - {points['ST']['id'] * 1e12:.0f} pA",
+            f"     - {points['SB']['gm'] * 1e9:.2f} nS",
+            f"     - {points['SK']['id'] * 1e12:.0f} pA",
+            f"     - {servo[weakest] * 1e3:.0f} mV ({weakest})",
         ]
     lines += ["", "Failures against the limits of the sizing (50 mV of margin, R_F 20 MOhm to 50 MOhm, tau_F 10 us to 25 us, 0.3 uA of start-up current at ss, 50 us of start-up):", ""]
     lines += [f"- {error}" for error in errors] or ["- none"]
