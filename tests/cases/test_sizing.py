@@ -84,3 +84,30 @@ def test_input_prediction_against_an_operating_point(tmp_path, models, ngspice):
     predicted = sizing.predict_input(table, point["id"], 270.0, 0.5)
     assert predicted["gm"] == pytest.approx(point["gm"], rel=0.05)
     assert predicted["vgs"] == pytest.approx(condition.vdd - values["v(in)"], rel=0.05)
+
+
+# PMOS LOAD AT THE FAST-HOT CROSSING (R12)
+
+def load(srcp_vdsat, casp_vdsat):
+    return {"SRCP": dict(POINT, vdsat=srcp_vdsat), "CASP": dict(POINT, vdsat=casp_vdsat)}
+
+
+def test_load_room_just_under_fails():
+    # the load needs (0.070 + 0.050) + (0.070 + 0.050) = 0.240 V
+    errors = sizing.load_errors("fast-hot", 0.239, load(0.070, 0.070))
+    assert len(errors) == 1 and "239 mV, under the 240 mV" in errors[0]
+
+
+def test_load_room_just_over_passes():
+    assert sizing.load_errors("fast-hot", 0.241, load(0.070, 0.070)) == []
+
+
+def test_load_room_counts_both_devices_in_either_order():
+    for vdsat in ((0.060, 0.090), (0.090, 0.060)):
+        assert sizing.load_room(0.250, load(*vdsat)) == pytest.approx(0.000)
+        assert sizing.load_errors("fast-hot", 0.249, load(*vdsat)) != []
+
+
+def test_load_room_without_a_load_device_fails():
+    with pytest.raises(KeyError):
+        sizing.load_room(0.3, {"SRCP": POINT})

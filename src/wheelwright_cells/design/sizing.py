@@ -27,6 +27,7 @@ TRIODE = {"RST", "SU", "WD", "CW"}
 # 50 nA, SX the acquisition device, off while the servo is in its range. None is judged by the margin.
 TRIODE |= {f"SL{side}{k}" for side in "AB" for k in range(1, 5)} | {"TD", "SX"}
 SERVO_SATURATED = ("ST", "SA", "SB", "SK")
+LOAD = ("SRCP", "CASP")        # the PMOS cascode load between VDD and OUT
 
 
 @dataclass(frozen=True)
@@ -67,6 +68,23 @@ def margin_errors(condition, points):
         if margin < MARGIN:
             errors.append(f"{condition}: {role} has {margin * 1e3:.0f} mV of V_DS - V_DS,sat, under {MARGIN * 1e3:.0f} mV")
     return errors
+
+
+def load_room(v_sg_input, points):
+    """V_SG(M_in) less what the PMOS cascode load needs, V_DS,sat + MARGIN for each of SRCP and CASP (R12).
+
+    OUT rests at IN's level, so the two load devices share exactly V_SG(M_in) between VDD and OUT.
+    """
+    return v_sg_input - sum(points[role]["vdsat"] + MARGIN for role in LOAD)
+
+
+def load_errors(condition, v_sg_input, points):
+    room = load_room(v_sg_input, points)
+    if room < 0:
+        need = v_sg_input - room
+        return [f"{condition}: V_SG(M_in) is {v_sg_input * 1e3:.0f} mV, under the {need * 1e3:.0f} mV that the PMOS load "
+                f"needs ({' and '.join(LOAD)} at V_DS,sat + {MARGIN * 1e3:.0f} mV)"]
+    return []
 
 
 def reset_errors(condition, width_um, length_um, resistance, tau, start_current, slow):
@@ -197,6 +215,7 @@ def evaluate(folder, netlist):
         swing = SWING_CHARGE / c_f
 
         errors += margin_errors(condition.label, points)
+        errors += load_errors(condition.label, condition.vdd - values["v(in)"], points)
         errors += reset_errors(condition.label, reset.width_nm / 1000, reset.length_nm / 1000, resistance, tau,
                                start_current, slow=condition.process == "ss")
         if settle > START_LIMIT:
@@ -249,7 +268,8 @@ def report_text(rows, errors, command):
         "One operating point of ``cells/sg13g2/csa.spice`` for each condition, with C_det = 5 pF, C_L = 1 pF, "
         "IBIAS = 10 uA and IRST at its nominal value. The margin is V_DS - V_DS,sat of the weakest saturated device, "
         "the cascode's margin at the swing is taken with OUT 80 mV lower (40 fC on C_F), and the start-up current "
-        "is that of the reset device with IN held at 0.3 V.",
+        "is that of the reset device with IN held at 0.3 V. The PMOS load room is V_SG(M_in) less V_DS,sat + 50 mV of "
+        "SRCP and of CASP, which share V_SG(M_in) because OUT rests at IN's level (R12).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -258,6 +278,7 @@ def report_text(rows, errors, command):
         "     - IN, OUT",
         "     - IDD",
         "     - least margin",
+        "     - PMOS load room",
         "     - cascode at the swing",
         "     - R_F, tau_F",
         "     - start-up current, time",
@@ -270,6 +291,7 @@ def report_text(rows, errors, command):
             f"     - {values['v(in)']:.3f} V, {values['v(out)']:.3f} V",
             f"     - {abs(values['i(vdd)']) * 1e6:.1f} uA",
             f"     - {margins[weakest] * 1e3:.0f} mV ({weakest})",
+            f"     - {load_room(condition.vdd - values['v(in)'], points) * 1e3:.0f} mV",
             f"     - {(margins['CASN'] - swing) * 1e3:.0f} mV",
             f"     - {resistance / 1e6:.1f} MOhm, {tau * 1e6:.1f} us",
             f"     - {start_current * 1e6:.2f} uA, {settle * 1e6:.1f} us",
