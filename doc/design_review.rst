@@ -101,7 +101,7 @@ A second reading of the plan and the specification raised three more cases. We r
 Second review, later findings
 -----------------------------
 
-The second review also found faults in the plan's benches. Rows R10 and R14 came with the leakage servo. R11 to R13 are listed on ``signoff/pending`` until their parts are built or their runs are in place.
+The second review also found faults in the plan's benches. Rows R10 and R14 came with the leakage servo, R12 and R13 with the bias sinks and the load's rule. R11 is a rule for the discriminator, listed until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,24 @@ The second review also found faults in the plan's benches. Rows R10 and R14 came
      - high
      - The amplifier side holds the devices with a drain or source on OUT and no terminal on IN. Everything else on OUT (reset device, C_F, the servo's sense input, C_L) is on the feedback side.
      - ``tests/cases/test_loop.py``: the split of ``loop_amp_servo.spice`` puts the sense gate on the feedback side and leaves the gain within 0.5 dB of the case without a servo, and the old split reads at least 18 dB low. On the CSA the split puts SB and SX on the feedback side (``split.txt`` of each loop run). The loop bench at tt reads 82.60 dB with the servo and 80.98 dB on the same netlist with the servo's devices taken out. Middlebrook (82.60 dB) and the open loop (82.66 dB) agree with the Tian figure, so the break is sound, but the two netlists differ by 1.6 dB rather than 0.5 dB. The cause is not found yet, so it stays on ``misses:review2-leakage`` (see ``doc/csa.rst``).
+   * - R11
+     - The discriminator's low-threshold pair is in triode at fast-hot.
+     - The pair saturates only while V_SG(load) ≤ V_SG(M_in) + V_GS(pair) − V_DS,sat, and VDD cancels. On SKY130 at ff, 85 °C a ``pfet_01v8`` load leaves the pair's drains 0.27 V too low.
+     - high
+     - Diode loads and cross-coupled pair in ``pfet_01v8_lvt``; the discriminator's sizing code checks the inequality with 50 mV of margin at every corner and crossing; THR ranges over 0.92 V to 1.69 V.
+     - A rule for the discriminator, which is not built. Its sizing table at the fast-hot crossing and ``disc`` at THR = OUT and OUT − 80 mV come with it, open under ``disc-sky130:*`` and ``misses:review2-disc-threshold``.
+   * - R12
+     - The PMOS cascode load leaves saturation at fast-hot.
+     - OUT rests at IN's level, so SRCP and CASP share exactly V_SG(M_in). The headroom table checked ff only at −40 °C.
+     - medium
+     - ``design/sizing.py`` holds V_SG(M_in) ≥ 2(V_DS,sat + 50 mV) of the load, counted device by device, at every corner and crossing.
+     - ``tests/cases/test_sizing.py``: room 1 mV short fails and 1 mV over passes, with the two devices' V_DS,sat unequal in both orders. ``make sizing`` (``doc/csa_sizing.rst``) shows the SG13G2 load 9 mV short at the fast-hot crossing, where the loop bench still reads 79.5 dB; the resize stands on ``misses:csa-sizing-crossing-margins``. SKY130 comes with its CSA.
+   * - R13
+     - A guard on the IRST pin voltage cannot pass in ``startup``, or guards nothing.
+     - At the start of the ramp VDD is 0 V, so the pin cannot sit 0.1 V above VSS, and a guard at the end only lets the gate sit below VSS during start-up.
+     - medium
+     - IBIAS and IRST drawn by sinks with compliance, I = I_nom·clip(V/0.1 V, 0, 1), in every CSA bench; each fails under 99 % of nominal at the operating point, and ``startup`` also at its end.
+     - ``tests/cases/test_loop.py``, ``tests/cases/test_noise_bench.py`` and the supply case: a replica sized to leave the IRST pin near VSS fails each bench. On the CSA the pin sits at 0.33 V to 0.58 V at tt, ss and ff, and at 0.15 V at the end of start-up at the slow-cold crossing, with 100 % delivered, without and with 10 nA (``signoff sim signoff/csa-sg13g2.toml startup --schematic --samples 0 --corner ss --at temp=-40``).
    * - R14
      - The noise run with leakage leaves out the leakage's own shot noise.
      - An ideal 10 nA source set by ``alter`` is noiseless, so 2qI_L, 5.8 times 4kT/(30 MΩ), would be missing from ``.noise`` while the model still agreed.
