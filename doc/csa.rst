@@ -230,7 +230,7 @@ Second figures:
 - The time constant at tt against C_s/(G_m gm_sink R_F), with C_s from the drawn units at 62.46 fF and the transconductances and R_F from the same operating point: within a factor of 1.5 (``tests/cases/test_servo.py``).
 - The ENC that 10 nA adds in ``.noise``, in quadrature, against 2q(I_L + ΔI_servo) through the shaper's parallel term: 0.90 to 0.91 of the hand value (row ``enc_rise_hand``).
 
-The loop bench with and without the servo does not agree within 0.5 dB. At tt the Tian probe reads 82.60 dB on the block and 80.98 dB on the same netlist with the servo's devices taken out. Middlebrook at the same break reads 82.60 dB and the open loop 82.66 dB, and the difference is flat from 1 Hz to 1 kHz, so it lies in the amplifier's own gain rather than in the servo's path at low frequency. Its cause is not shown yet. The likely one is the DC level of OUT: without the servo the reset device carries M_in's gate current, about 80 pA at tt, so OUT rests 2.5 mV below IN; with the servo OUT rests 1.9 mV above IN. The two operating points differ by 4.5 mV on OUT and by nothing that matters elsewhere, and the PMOS load has little room (59 mV of margin on SRCP at tt, and 9 mV less than R12 asks at the fast-hot crossing). At fast-hot the loop bench reads 79.5 dB with the servo (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner ff --at temp=85 --at vdd=1.08``) against 74.1 dB before it, a larger step where the load has less room. The case stays on ``misses:review2-leakage`` until a run with OUT moved by hand confirms it.
+The loop bench with and without the servo agrees within 0.5 dB once both sit at one operating point. At tt the Tian probe reads 82.60 dB on the block and 80.98 dB on the same netlist with the servo's devices taken out, and Middlebrook (82.60 dB) and the open loop (82.66 dB) agree with the first. The 1.6 dB lies in the DC level of OUT, not in the servo's loop: taken out, the servo leaves M_in's gate current, about 80 pA, to the reset device, so OUT rests 2.5 mV below IN instead of 1.9 mV above it, and the PMOS load has little room (59 mV of margin on SRCP at tt). With a bench current of the sink's own DC current, 0.144 nA, drawn from IN of the netlist without the servo, OUT comes back to within 0.02 mV of the block's and the loop bench reads 82.44 dB, 0.16 dB from the block (``tests/cases/test_servo.py``). At the fast-hot crossing, where the load has 9 mV less room than R12 asks, the step is larger: 79.5 dB with the servo (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner ff --at temp=85 --at vdd=1.08``) against 74.1 dB before it. The gain's dependence on OUT's level is the load's, and it stands with R12 on ``misses:csa-sizing-crossing-margins``.
 
 The fault ``rgc_input_open`` of ``signoff/csa-sg13g2.toml`` opens the auxiliary amplifier's input in the generator (``tests/faults/rgc_input_open.patch``). On the schematic at tt the loop bench then reads 37.5 dB and 37.4 dB with 10 nA, against 82.6 dB and 82.9 dB, and the ``open_loop_gain`` row fails (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner tt`` on a patched copy). The open gate settles where the model's gate currents put it.
 

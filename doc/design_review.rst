@@ -91,7 +91,7 @@ A second reading of the plan and the specification raised three more cases. We r
      - About 1 nA of detector leakage or mean signal current shuts the CSA off.
      - ``reset_current_sg13g2.sp`` and ``reset_current_sky130.sp``: with its gate fixed for 30 MΩ the reset device saturates at 0.92 nA (SG13G2) and 0.95 nA to 1.0 nA (SKY130), reaching 90 % of that at 54 mV to 66 mV. The hand estimate (kT/q)/R_F at 27 °C is 0.86 nA, and (kT/q)·ln 10 is 60 mV. To carry 2 nA IN must rise 22 mV to 36 mV, and 49 mV to 79 mV for 5 nA, which M_in loses from its V_SG.
      - Up to 10 nA of leakage plus mean signal current, carried by a slow, feedback-controlled sink at IN. ``startup``, ``charge`` and ``noise`` run with it applied.
-     - ``misses:review2-leakage``
+     - closed: the leakage servo of the CSA on SG13G2 carries it, and its runs are rows of ``signoff/csa-sg13g2.toml`` (see R10 and R14 below)
    * - S3
      - The discriminator's NMOS input pair has no headroom at the CSA's output level, and its bench leaves THR's level open.
      - ``disc_pair_tt.sp`` and ``disc_pair_ss.sp``: with the gate at 0.59 V, 0.51 V or 0.44 V an ``nfet_01v8`` pair at 1 µA/µm to 20 µA/µm leaves its tail node 0.05 V to 0.43 V below VSS at tt and at ss, −40 °C. With the S1 fix OUT moves to 0.92 V to 1.45 V over the corners (``csa_level_sky130_ss.sp``, ``csa_level_sky130_ff.sp``), where an ``nfet_01v8_lvt`` pair leaves 0.14 V to 0.73 V for its tail and a PMOS pair leaves none.
@@ -118,7 +118,7 @@ The second review also found faults in the plan's benches. Rows R10 and R14 came
      - A split that put only devices touching both IN and OUT on the feedback side kept the servo's sense input on the amplifier side. A behavioural deck read 72 dB without the servo, −18 dB with the sink at its offset and −58 dB at 10 nA, and Middlebrook at the same break agreed with it.
      - high
      - The amplifier side holds the devices with a drain or source on OUT and no terminal on IN. Everything else on OUT (reset device, C_F, the servo's sense input, C_L) is on the feedback side.
-     - ``tests/cases/test_loop.py``: the split of ``loop_amp_servo.spice`` puts the sense gate on the feedback side and leaves the gain within 0.5 dB of the case without a servo, and the old split reads at least 18 dB low. On the CSA the split puts SB and SX on the feedback side (``split.txt`` of each loop run). The loop bench at tt reads 82.60 dB with the servo and 80.98 dB on the same netlist with the servo's devices taken out. Middlebrook (82.60 dB) and the open loop (82.66 dB) agree with the Tian figure, so the break is sound, but the two netlists differ by 1.6 dB rather than 0.5 dB. The cause is not found yet, so it stays on ``misses:review2-leakage`` (see ``doc/csa.rst``).
+     - ``tests/cases/test_loop.py``: the split of ``loop_amp_servo.spice`` puts the sense gate on the feedback side and leaves the gain within 0.5 dB of the case without a servo, and the old split reads at least 18 dB low. On the CSA the split puts SB and SX on the feedback side (``split.txt`` of each loop run). ``tests/cases/test_servo.py`` runs the loop bench at tt on the block (82.60 dB) and on the netlist without the servo with the sink's DC current drawn from IN by the bench (82.44 dB), within 0.5 dB. Without that current OUT rests 4.5 mV lower and the bench reads 80.98 dB, a difference of operating point that ``doc/csa.rst`` explains.
    * - R11
      - The discriminator's low-threshold pair is in triode at fast-hot.
      - The pair saturates only while V_SG(load) ≤ V_SG(M_in) + V_GS(pair) − V_DS,sat, and VDD cancels. On SKY130 at ff, 85 °C a ``pfet_01v8`` load leaves the pair's drains 0.27 V too low.

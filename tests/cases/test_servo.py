@@ -129,3 +129,35 @@ def test_missing_leakage_figure_fails(name):
 def test_garbled_leakage_figure_fails(value):
     with pytest.raises(BenchError, match="servo_na_leak"):
         noise.leakage_rise(dict(PRINTED, servo_na_leak=value), 27.0)
+
+
+# THE LOOP BENCH WITH AND WITHOUT THE SERVO (R10)
+
+SERVO_ROLES = ("XTN ", "XTD ", "XST ", "XSA ", "XSB ", "XSLA", "XSLB", "XSK ", "XSX ", "XCS")
+AGREEMENT_DB = 0.5
+
+
+def without_servo(netlist):
+    kept = [line for line in netlist.splitlines() if not line.startswith(SERVO_ROLES)]
+    assert len(kept) < len(netlist.splitlines()) - 100, "the servo's lines were not found"
+    return "\n".join(kept) + "\n"
+
+
+def loop_gain(tmp_path, name, netlist, spice_init, header_text):
+    from command_bench import run_bench
+    from wheelwright_cells.benches import loop
+    code, stdout, stderr = run_bench(loop, tmp_path / name, netlist, "csa", spice_init, header_text)
+    assert code == 0, stderr
+    return read_figures(stdout, ["gain_db"])["gain_db"]
+
+
+def test_loop_gain_with_and_without_the_servo_at_one_operating_point(tmp_path, spice_init, models, servo):
+    # Taken out, the servo leaves M_in's gate current to the reset device, which moves OUT by a few mV,
+    # and the gain follows OUT's level. A bench current of the sink's own DC current out of IN restores
+    # the operating point, so the two readings differ by the servo's loop alone.
+    from command_bench import header
+    text = header(models, irst="25n", resistors=True)
+    with_servo = loop_gain(tmp_path, "with", committed("csa"), spice_init, text)
+    sink = f"Isink_dc in 0 dc {servo['sink_na_0']:.6g}n\n"
+    matched = loop_gain(tmp_path, "without", without_servo(committed("csa")), spice_init, text + sink)
+    assert abs(with_servo - matched) < AGREEMENT_DB, (with_servo, matched)
