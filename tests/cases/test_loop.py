@@ -416,3 +416,21 @@ def test_signoff_paths_must_be_set_and_exist(tmp_path):
         loop.signoff_paths(dict(given, SIGNOFF_HEADER=""))
     with pytest.raises(loop.BenchError, match="gone.spice does not exist"):
         loop.signoff_paths(dict(given, SIGNOFF_NETLIST=str(tmp_path / "gone.spice")))
+
+
+def test_leakage_pass_prints_its_own_figures(tmp_path, spice_init, models, clean):
+    # The servo case carries 10 nA through its sink, so the second pass in the same run reads a loop of its own.
+    # The case's servo is fast, not sized as the CSA's, so only the pass and its figures are held here.
+    code, stdout, stderr = run_bench(loop, tmp_path / "leak", case("loop_amp_servo"), "loop_amp_servo", spice_init,
+                                     header(models), ["--leakage"])
+    assert code == 0, stderr
+    figures = read_figures(stdout, ["gain_db", "gain_db_leak", "phase_margin_deg_leak", "irst_na_leak"])
+    assert figures["gain_db_leak"] > 0 and figures["gain_db_leak"] != figures["gain_db"]
+    assert figures["irst_na_leak"] >= 99
+    assert (tmp_path / "leak" / "voltage_run_leak.txt").is_file()
+
+
+def test_leakage_pass_without_its_table_fails(tmp_path):
+    (tmp_path / "voltage_run_leak.txt").write_text("frequency v(out) v(out) i(vprobe) i(vprobe)\n")
+    with pytest.raises(loop.SimulationError, match="holds no sweep"):
+        loop.columns(tmp_path / "voltage_run_leak.txt", ["v(out)", "i(vprobe)"])

@@ -23,7 +23,7 @@ SECTION_CONDUCTANCE = 1e-5           # S, each section's resistor, written as a 
 
 DETECTORS = (("5pf", 5e-12), ("0pf", 0.0), ("10pf", 10e-12))   # the nominal first, where the model is read
 NOMINAL = "5pf"
-LEAKAGE = 10e-9
+LEAKAGE = loop.LEAKAGE                # A into IN for the second pass, as in the loop bench
 OPEN = 1e18                          # ohm, the shot-noise resistor while no leakage flows
 
 # ANALYSES
