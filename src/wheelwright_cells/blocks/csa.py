@@ -126,7 +126,7 @@ def csa_sg13g2():
 
     devices = (
         # input and folding node
-        Device("MIN", mos("p", 10, 0.5, 27), "X", "IN", "VDD"),
+        Device("MIN", mos("p", 10, 0.5, 20), "X", "IN", "VDD"),
         Device("SINK", mos("n", 6, 2, 45), "X", "BNF", "VSS"),
         Device("CASN", mos("n", 5, 0.5, 4), "OUT", "GC", "X"),
 
@@ -141,7 +141,7 @@ def csa_sg13g2():
         # reset, its replica, and node R at IN's DC level from a copy of M_in at its current density
         Device("RST", mos("p", 2, 10, 1), "IN", "IRST", "OUT"),
         Device("REP", mos("p", 10, 1, 1), "IRST", "IRST", "R"),
-        Device("MINR", mos("p", 5.5, 0.5, 1), "R", "R", "VDD"),
+        Device("MINR", mos("p", 4.1, 0.5, 1), "R", "R", "VDD"),
         Device("RSINK", mos("n", 4.5, 2, 1), "R", "BN", "VSS"),
 
         # bias from IBIAS

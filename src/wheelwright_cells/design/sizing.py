@@ -245,7 +245,7 @@ def table_text(rows):
 
 
 INPUT_CURRENT = 200e-6
-INPUT_GM_ID = 15.8             # at tt; the highest that leaves the PMOS load its room at fast-hot
+INPUT_GM_ID = 14.2             # at tt; the highest that leaves the PMOS load its room at fast-hot (R12)
 
 
 def hand_sizing(folder):
