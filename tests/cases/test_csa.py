@@ -64,7 +64,8 @@ def test_replica_follows_the_input_level_not_out():
 def test_sink_gate_behind_the_filter():
     block = csa_sg13g2()
     assert block.device("SINK").gate == "BNF"
-    assert "XCBN BNF VSS cap_cmim w=50u l=50u" in block.spice()
+    filter_units = [l for l in block.spice().splitlines() if l.startswith("XCBN")]
+    assert len(filter_units) == 59 and all(l.split()[1:3] == ["BNF", "VSS"] for l in filter_units)
     lines = [l for l in block.spice().splitlines() if l.startswith("XRBN")]
     assert len(lines) == 20 and lines[0].split()[1] == "BN" and lines[-1].split()[2] == "BNF"
 
@@ -77,10 +78,10 @@ def test_unknown_net_refused(kit):
     block = csa_sg13g2()
     stray = block.devices + (Device("STRAY", Mos(kit, "n", 1 * um, 1 * um, 1), "NOWHERE", "X", "VSS"),)
     with pytest.raises(RuleError, match="unknown net"):
-        Csa(kit, stray, block.capacitors, block.irst, block.bias_filter, block.filter_capacitor)
+        Csa(kit, stray, block.capacitors, block.irst, block.bias_filter)
 
 
 def test_irst_must_be_a_current():
     block = csa_sg13g2()
     with pytest.raises(RuleError, match="IRST"):
-        Csa(block.kit, block.devices, block.capacitors, 100 * ureg.nanovolt, block.bias_filter, block.filter_capacitor)
+        Csa(block.kit, block.devices, block.capacitors, 100 * ureg.nanovolt, block.bias_filter)

@@ -12,7 +12,7 @@ PORTS = ("VDD", "VSS", "IN", "OUT", "INJ", "IBIAS", "IRST")
 IBIAS = 10 * ureg.microampere
 
 # groups of the MimArray and their (top, bottom) plates
-PLATES = {"cf": ("IN", "OUT"), "cinj": ("IN", "INJ"), "cs": ("S", "VSS")}
+PLATES = {"cf": ("IN", "OUT"), "cinj": ("IN", "INJ"), "cs": ("S", "VSS"), "cbn": ("BNF", "VSS")}
 
 # series stacks of the leakage servo: inner-net prefix and device count
 STACKS = {"LA": 4, "LB": 4}
@@ -42,7 +42,7 @@ class Csa:
     and its gate is the IRST pin, set by a diode-connected replica that carries IRST from
     node R. R is the drain of a diode copy of M_in at M_in's current density, so it sits at
     IN's DC level from power-up on, and the reset gate stays low while IN charges.
-    C_F and C_inj are groups of one MimArray, top plates on IN. The sink's gate is held
+    C_F, C_inj and the filter's capacitor are groups of one MimArray. The sink's gate is held
     behind a low-pass filter, because the bias chain's noise reaches the sink 22.5 times
     amplified by the mirror ratio.
 
@@ -57,10 +57,9 @@ class Csa:
 
     kit: Kit
     devices: tuple                     # Device records
-    capacitors: MimArray               # groups cf (IN to OUT) and cinj (IN to INJ)
+    capacitors: MimArray               # groups of PLATES
     irst: Quantity                     # nominal reset tuning current
     bias_filter: Resistor              # BN to BNF, the sink's gate
-    filter_capacitor: Quantity         # side of the square cap_cmim from BNF to VSS
     name: str = "csa"
 
     def __post_init__(self):
@@ -98,10 +97,8 @@ class Csa:
         lines = ["* IRST nominal " + f"{self.irst.to('nA').magnitude:g}n"]
         for device in self.devices:
             lines.append(device.mos.device_line(device.role, device.drain, device.gate, device.source, device.well))
-        # bias filter of the sink, segments in series from BN to BNF, and its capacitor
+        # bias filter of the sink, segments in series from BN to BNF; its capacitor is group cbn
         lines += self.bias_filter.spice_lines(name="RBN", a="BN", b="BNF", inner="BNR")
-        filter_side = spice_um(length_nm(self.filter_capacitor))
-        lines.append(f"XCBN BNF VSS {self.kit.device('mim')} w={filter_side} l={filter_side}")
 
         lines += self.capacitors.spice_lines(PLATES)
         return lines
@@ -171,10 +168,10 @@ def csa_sg13g2():
         Device("SK", mos("n", 0.3, 40, 1), "IN", "S", "VSS"),
         Device("SX", mos("p", 0.3, 5, 1), "S", "OUT", "IN"),
     )
-    capacitors = MimArray(kit, 6.4 * um, (("cf", 8), ("cinj", 1), ("cs", 128)))
+    # 196 units fill a 14 x 14 core; cbn takes the area of the 50 um square that it replaces, less 3 %
+    capacitors = MimArray(kit, 6.4 * um, (("cf", 8), ("cinj", 1), ("cs", 128), ("cbn", 59)))
     bias_filter = Resistor(kit, 0.5 * um, 15 * um, 20)
-    return Csa(kit, devices, capacitors, irst=25 * ureg.nanoampere, bias_filter=bias_filter,
-               filter_capacitor=50 * um)
+    return Csa(kit, devices, capacitors, irst=25 * ureg.nanoampere, bias_filter=bias_filter)
 
 
 BLOCKS = {"sg13g2": [csa_sg13g2]}
