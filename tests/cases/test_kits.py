@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from wheelwright_cells.design import gmid
 from wheelwright_cells.kits import KitError, get_kit, load_kit, parse_kit
 
 TABLE = Path(__file__).parents[2] / "src/wheelwright_cells/kits/sg13g2.toml"
@@ -39,6 +40,18 @@ def kit_root():
     return Path(root)
 
 
+def test_deck_lookup_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pytest.fail.Exception, match="PDK_ROOT is not set"):
+        kit_root()
+
+
+def test_model_lookup_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gmid.SweepError, match="PDK_ROOT is not set"):
+        gmid.kit_folder()
+
+
 def maximal_values(deck_folder):
     """Values that only the maximal deck states, such as M2.c1, from its output texts."""
     text = (deck_folder / "sg13g2_maximal.drc").read_text()
@@ -58,12 +71,24 @@ def test_rules_equal_the_kit_deck(kit):
         assert round(values[name.replace(".", "_")] * 1e6) == square_nm, name
 
 
+def test_model_ranges_equal_the_model_header(kit):
+    # Every "Valid range for model" block of the file must state the same upper end.
+    assert kit.model_ranges
+    for name, bound in kit.model_ranges.items():
+        text = (kit_root() / kit.pdk / bound.file).read_text()
+        pattern = rf"^\*\s+(?:Valid range for model:\s+)?{re.escape(bound.parameter)} = \([0-9.]+ - ([0-9.]+)\)um"
+        stated = re.findall(pattern, text, re.M)
+        assert stated, name
+        assert {round(float(value) * 1000) for value in stated} == {bound.max_nm}, name
+
+
 def test_missing_table(tmp_path):
     with pytest.raises(KitError, match="cannot be read"):
         load_kit(tmp_path / "absent.toml")
 
 
 GAT_A1 = '"Gat.a1" = 0.13'
+MOS_WIDTH = "mos_width = { max = 10.0,"
 
 GARBLED = {
     "not toml": (lambda t: t + "[rules\n", "not a readable kit table"),
@@ -72,6 +97,9 @@ GARBLED = {
     "rule off grid": (lambda t: t.replace(GAT_A1, '"Gat.a1" = 0.132'), "off the"),
     "negative rule": (lambda t: t.replace(GAT_A1, '"Gat.a1" = -0.13'), "must be positive"),
     "layer too short": (lambda t: t.replace("Activ = [1, 0]", "Activ = [1]"), "Activ"),
+    "range off grid": (lambda t: t.replace(MOS_WIDTH, "mos_width = { max = 10.002,"), "off the"),
+    "range as text": (lambda t: t.replace(MOS_WIDTH, 'mos_width = { max = "10",'), "not a number"),
+    "range without parameter": (lambda t: t.replace(', parameter = "W"', ""), "max, file and parameter"),
 }
 
 
@@ -86,3 +114,11 @@ def test_garbled_table(case):
 
 def test_clean_table_parses():
     assert parse_kit(TABLE.read_text(), "copy").rule("Cnt.b") == 180
+
+
+def test_mos_width_range(kit):
+    widest = kit.model_range("mos_width")
+    assert widest.max_nm == 10000
+    assert widest.source == "sg13g2_moslv_parm.lib W"
+    with pytest.raises(KitError, match="no model range"):
+        kit.model_range("mos_height")

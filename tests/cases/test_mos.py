@@ -26,6 +26,30 @@ def test_length_limit(kit, polarity, rule):
         make(kit, polarity=polarity, length=125 * nm)
 
 
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_width_model_range(kit, polarity):
+    make(kit, polarity=polarity, width=10 * um)
+    with pytest.raises(RuleError, match=r"sg13g2_moslv_parm\.lib W"):
+        make(kit, polarity=polarity, width=10005 * nm)
+
+
+def test_metre_wide_finger(kit):
+    with pytest.raises(RuleError, match="finger width"):
+        make(kit, width=1e6 * um)
+
+
+@pytest.mark.parametrize("magnitude", [float("nan"), float("inf"), float("-inf")])
+def test_width_not_finite(kit, magnitude):
+    with pytest.raises(RuleError, match="finger width"):
+        make(kit, width=magnitude * um)
+
+
+@pytest.mark.parametrize("magnitude", [float("nan"), float("inf"), float("-inf")])
+def test_length_not_finite(kit, magnitude):
+    with pytest.raises(RuleError, match="length"):
+        make(kit, length=magnitude * um)
+
+
 def test_length_off_grid(kit):
     make(kit, length=505 * nm)
     with pytest.raises(RuleError, match="grid"):

@@ -76,12 +76,14 @@ def test_input_prediction_against_an_operating_point(tmp_path, models, ngspice):
     netlist = tmp_path / "csa.spice"
     from wheelwright_cells.blocks.csa import csa_sg13g2
 
-    netlist.write_text(csa_sg13g2().spice())
+    block = csa_sg13g2()
+    netlist.write_text(block.spice())
     condition = sizing.CONDITIONS[0]
     values = sizing.parse(sizing.run(tmp_path / "op", sizing.deck(netlist, condition, False), models))
     point = sizing.device_points(values)["MIN"]
     table = sizing.gmid.tables(corners=[("tt", 27.0)], lengths=(0.5,), root=tmp_path / "gmid")[("p", "tt", 27.0)]
-    predicted = sizing.predict_input(table, point["id"], 270.0, 0.5)
+    m_in = block.device("MIN").mos
+    predicted = sizing.predict_input(table, point["id"], m_in.width_nm * m_in.fingers / 1000, 0.5)
     assert predicted["gm"] == pytest.approx(point["gm"], rel=0.05)
     assert predicted["vgs"] == pytest.approx(condition.vdd - values["v(in)"], rel=0.05)
 

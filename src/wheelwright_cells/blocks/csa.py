@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from wheelwright_cells.blocks import floorplan
 from wheelwright_cells.kits import Kit, KitError, get_kit
 from wheelwright_cells.netlist import subckt
 from wheelwright_cells.primitives import RuleError
@@ -106,6 +107,33 @@ class Csa:
     def spice(self):
         return subckt(self.name, self.ports, self.spice_lines())
 
+    # LAYOUT
+    def draw(self):
+        """Four bands of guarded parts with the MIM array over the first channel.
+
+        The first band holds the signal path, with M_in next to IN's pin. IN takes the lowest
+        track of its channel and OUT the highest, with the rails between them, because their
+        coupling adds to C_F. The bias chain is in the second band and the servo's long
+        devices in the third and fourth.
+        """
+        kit = self.kit
+
+        def parts(roles, toward):
+            return [floorplan.device_part(kit, self.device(role), toward) for role in roles]
+
+        filter_part = floorplan.resistor_part(kit, "RBN", self.bias_filter, "BN", "BNF", "up")
+        array = floorplan.array_part(kit, "C", self.capacitors, PLATES)
+        bands = [
+            floorplan.Band(parts(("MIN", "RST", "SX", "SA", "SB", "SK", "CASN", "AUX", "SINK"), "up"),
+                           parts(("CASP", "SRCP", "AUXL", "BP", "BPN"), "down"),
+                           first=("IN", "VSS"), last=("VDD", "OUT")),
+            floorplan.Band(parts(("REP", "MINR", "RSINK", "BN", "BP2N", "BP2", "SU", "WD", "TN", "TD"), "up")
+                           + [filter_part], parts(("CW",), "down")),
+            floorplan.Band(parts(("ST", "SLA1", "SLA2"), "up"), parts(("SLA3", "SLA4", "SLB1"), "down")),
+            floorplan.Band(parts(("SLB2", "SLB3", "SLB4"), "up"), []),
+        ]
+        return floorplan.draw(kit, bands, self.ports, array)
+
 
 def stack(role, prefix, mos, top, bottom, gate):
     """Devices in series from top to bottom with one gate, through inner nets prefix1, prefix2 ..."""
@@ -129,11 +157,11 @@ def csa_sg13g2():
 
         # auxiliary amplifier of the regulated cascode
         Device("AUX", mos("n", 3, 1, 1), "GC", "X", "VSS"),
-        Device("AUXL", mos("p", 16, 1, 4), "GC", "IBIAS", "VDD"),
+        Device("AUXL", mos("p", 8, 1, 8), "GC", "IBIAS", "VDD"),
 
         # PMOS cascode load
-        Device("SRCP", mos("p", 16, 1, 20), "Y", "IBIAS", "VDD"),
-        Device("CASP", mos("p", 16, 1, 20), "OUT", "BP2", "Y"),
+        Device("SRCP", mos("p", 8, 1, 40), "Y", "IBIAS", "VDD"),
+        Device("CASP", mos("p", 8, 1, 40), "OUT", "BP2", "Y"),
 
         # reset, its replica, and node R at IN's DC level from a copy of M_in at its current density
         Device("RST", mos("p", 2, 10, 1), "IN", "IRST", "OUT"),
@@ -142,8 +170,8 @@ def csa_sg13g2():
         Device("RSINK", mos("n", 4.5, 2, 1), "R", "BN", "VSS"),
 
         # bias from IBIAS
-        Device("BP", mos("p", 16, 1, 8), "IBIAS", "IBIAS", "VDD"),
-        Device("BPN", mos("p", 16, 1, 8), "BN", "IBIAS", "VDD"),
+        Device("BP", mos("p", 8, 1, 16), "IBIAS", "IBIAS", "VDD"),
+        Device("BPN", mos("p", 8, 1, 16), "BN", "IBIAS", "VDD"),
         Device("BN", mos("n", 6, 2, 2), "BN", "BN", "VSS"),
         Device("BP2N", mos("n", 2.5, 2, 1), "BP2", "BN", "VSS"),
         Device("BP2", mos("p", 1, 1, 1), "BP2", "BP2", "VDD"),

@@ -1,11 +1,22 @@
 import tomllib
 from dataclasses import dataclass, field
 from importlib import resources
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 
 
 class KitError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class ModelRange:
+    max_nm: int
+    file: str         # model file, relative to the kit's folder
+    parameter: str
+
+    @property
+    def source(self):
+        return f"{PurePosixPath(self.file).name} {self.parameter}"
 
 
 KIT_NAMES = ("sg13g2",)
@@ -23,6 +34,7 @@ class Kit:
     layers: dict = field(hash=False)
     rules_nm: dict = field(hash=False)
     area_rules_nm2: dict = field(hash=False)
+    model_ranges: dict = field(hash=False, default_factory=dict)
 
     def _look_up(self, table, name, what):
         try:
@@ -37,6 +49,10 @@ class Kit:
     def area_rule(self, name):
         """An area rule in square nanometres."""
         return self._look_up(self.area_rules_nm2, name, "area rule")
+
+    def model_range(self, name):
+        """Upper bound of a model's valid range, with the file and parameter that state it."""
+        return self._look_up(self.model_ranges, name, "model range")
 
     def snap_up(self, nanometres):
         return -(-nanometres // self.grid_nm) * self.grid_nm
@@ -61,8 +77,9 @@ def parse_kit(text, source):
     for section in ("devices", "layers", "rules"):
         if not isinstance(table[section], dict) or not table[section]:
             raise KitError(f"{source}: [{section}] is not a filled table")
-    if not isinstance(table.get("area_rules", {}), dict):
-        raise KitError(f"{source}: [area_rules] is not a table")
+    for section in ("area_rules", "model_ranges"):
+        if not isinstance(table.get(section, {}), dict):
+            raise KitError(f"{source}: [{section}] is not a table")
 
     grid_nm = _nm(table["grid"], "grid", source)
     if grid_nm <= 0:
@@ -89,6 +106,19 @@ def parse_kit(text, source):
             raise KitError(f"{source}: area rule {name} = {value!r} is not a positive number")
         area_rules_nm2[name] = round(value * 1e6)
 
+    model_ranges = {}
+    for name, entry in table.get("model_ranges", {}).items():
+        if not isinstance(entry, dict) or set(entry) != {"max", "file", "parameter"}:
+            raise KitError(f"{source}: model range {name} needs exactly max, file and parameter")
+        if not all(isinstance(entry[key], str) and entry[key] for key in ("file", "parameter")):
+            raise KitError(f"{source}: model range {name} needs a file and parameter name")
+        nanometres = _nm(entry["max"], name, source)
+        if nanometres <= 0:
+            raise KitError(f"{source}: model range {name} must be positive")
+        if nanometres % grid_nm:
+            raise KitError(f"{source}: model range {name} = {entry['max']} is off the {table['grid']} um grid")
+        model_ranges[name] = ModelRange(nanometres, entry["file"], entry["parameter"])
+
     devices = table["devices"]
     if not all(isinstance(v, str) and v for v in devices.values()):
         raise KitError(f"{source}: every device needs a model name")
@@ -103,6 +133,7 @@ def parse_kit(text, source):
         layers=layers,
         rules_nm=rules_nm,
         area_rules_nm2=area_rules_nm2,
+        model_ranges=model_ranges,
     )
 
 
