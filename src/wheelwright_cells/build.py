@@ -9,6 +9,28 @@ from wheelwright_cells.blocks.csa import BLOCKS
 from wheelwright_cells.testcells import TEST_CELLS
 
 
+def write_views(out, cell, spice):
+    """GDS, SPICE and LEF of one drawn cell, and its manifest entry for the layout checks."""
+    sketch = cell.draw()
+    layout = new_layout()
+    write_cell(layout, cell.name, sketch, cell.kit, cell.ports)
+    layout.write(str(out / "gds" / f"{cell.name}.gds"))
+    (out / "spice" / f"{cell.name}.spice").write_text(spice)
+    (out / "lef" / f"{cell.name}.lef").write_text(lef.macro(cell.name, sketch, cell.ports))
+    entry = {
+        "ports": list(cell.ports),
+        "rings": [ring.as_dict() for ring in sketch.rings],
+        "rows": [row.as_dict() for row in sketch.rows],
+    }
+    if getattr(cell, "centroid", None):
+        entry["centroid"] = dict(cell.centroid)
+    if len(sketch.arrays) > 1:
+        raise ValueError(f"{cell.name}: the manifest holds one MIM array a cell, not {len(sketch.arrays)}")
+    if sketch.arrays:
+        entry["mim"] = sketch.arrays[0].as_dict()
+    return entry
+
+
 def build_kit(kit_name, root):
     out = Path(root) / kit_name
     for folder in ("gds", "spice", "lef"):
@@ -16,30 +38,11 @@ def build_kit(kit_name, root):
 
     manifest = {}
     for cell in TEST_CELLS[kit_name]():
-        sketch = cell.draw()
-        layout = new_layout()
-        write_cell(layout, cell.name, sketch, cell.kit, cell.ports)
-        layout.write(str(out / "gds" / f"{cell.name}.gds"))
-        (out / "spice" / f"{cell.name}.spice").write_text(cell.spice())
-        (out / "lef" / f"{cell.name}.lef").write_text(lef.macro(cell.name, sketch, cell.ports))
-        entry = {
-            "ports": list(cell.ports),
-            "rings": [ring.as_dict() for ring in sketch.rings],
-            "rows": [row.as_dict() for row in sketch.rows],
-        }
-        if cell.centroid:
-            entry["centroid"] = dict(cell.centroid)
-        if len(sketch.arrays) > 1:
-            raise ValueError(f"{cell.name}: the manifest holds one MIM array a cell, not {len(sketch.arrays)}")
-        if sketch.arrays:
-            entry["mim"] = sketch.arrays[0].as_dict()
-        manifest[cell.name] = entry
-    (out / "manifest.json").write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
-
-    # blocks without a layout yet write their schematic alone
+        manifest[cell.name] = write_views(out, cell, cell.spice())
     for make in BLOCKS.get(kit_name, []):
         block = make()
-        (out / "spice" / f"{block.name}.spice").write_text(block.spice())
+        manifest[block.name] = write_views(out, block, block.spice())
+    (out / "manifest.json").write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
     return sorted(manifest)
 
 

@@ -275,3 +275,40 @@ def test_built_rings_pass(built, kit):
     code, output = run_checks(built)
     assert code == 0, output
     assert "guard ring" not in output
+
+
+# CELLS OF SEVERAL RINGS
+def two_rings(kit, stray=None, nwell_first=False):
+    """A substrate ring and an n-well ring side by side, each round one Activ, and a stray Activ if given."""
+    from wheelwright_cells.checks.rings import check_rings
+    from wheelwright_cells.layout import Sketch
+
+    left = GuardRing(kit, "substrate", (0 * um, 0 * um, 5 * um, 3 * um), 0.4 * um, "VSS")
+    right = GuardRing(kit, "nwell", (10 * um, 0 * um, 15 * um, 3 * um), 0.4 * um, "VDD")
+    sketch = Sketch()
+    for ring in (right, left) if nwell_first else (left, right):
+        sketch.merge(ring.draw())
+    sketch.add("Activ", kdb.Box(1000, 1000, 4000, 2000))
+    sketch.add("Activ", kdb.Box(11000, 1000, 14000, 2000))
+    if stray:
+        sketch.add("Activ", stray)
+    drawing = Sketched(kit, sketch, "pair_of_rings", ["VSS", "VDD"])
+    regions = ring_layers(drawing.layout, drawing.top, kit)
+    return check_rings("pair_of_rings", [r.as_dict() for r in sketch.rings], regions)
+
+
+@pytest.mark.parametrize("nwell_first", [False, True])
+def test_two_rings_each_round_its_device_pass(kit, nwell_first):
+    assert two_rings(kit, nwell_first=nwell_first) == []
+
+
+@pytest.mark.parametrize("nwell_first", [False, True])
+def test_activ_between_two_rings_fails(kit, nwell_first):
+    errors = two_rings(kit, kdb.Box(7000, 1000, 8000, 2000), nwell_first)
+    assert errors == ["pair_of_rings: no guard ring encloses the Activ at x = 7.000 to 8.000 um, y = 1.000 to 2.000 um"]
+
+
+def test_activ_half_out_of_a_ring_fails(kit):
+    # the part over the n-well ring's band counts as the ring's own tap
+    errors = two_rings(kit, kdb.Box(14000, 1000, 17000, 2000))
+    assert errors == ["pair_of_rings: no guard ring encloses the Activ at x = 15.420 to 17.000 um, y = 1.000 to 2.000 um"]

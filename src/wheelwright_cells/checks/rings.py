@@ -133,8 +133,8 @@ def closed_hole(ring, found):
     return hole
 
 
-def check_ring(cell, ring, regions):
-    """Errors of one manifest ring against the merged Activ, Metal1 and Cont of its cell."""
+def _loops(cell, ring, regions):
+    """Errors of one ring's tap Activ and Metal1 loops, and the holes of those that are closed."""
     name = ring_name(cell, ring)
     footprint = band(ring)
     errors = []
@@ -159,20 +159,16 @@ def check_ring(cell, ring, regions):
             f"in its band, where a closed ring is one polygon whose one hole holds inner_nm)"
             + (f"; no {label} at " + ", ".join(missing) if missing else "")
         )
+    return errors, holes
 
-    # DEVICES INSIDE
-    outside = kdb.Region()
-    for hole in holes:
-        outside += (regions["Activ"] - footprint) - hole
-    for piece in by_place(outside.merged()):
-        errors.append(f"{name} does not enclose the Activ at {span_text(piece.bbox())}")
 
-    # CONTACT ROW
+def _contact_row(cell, ring, regions):
+    name = ring_name(cell, ring)
     centres = contact_centres(ring, regions["Cont"])
     pitch = ring["contact_pitch_nm"]
     if not centres:
-        errors.append(f"{name} has no contact in its band ({span_text(outer_box(ring))})")
-        return errors
+        return [f"{name} has no contact in its band ({span_text(outer_box(ring))})"]
+    errors = []
     wide = [gap for gap in contact_gaps(centreline(ring), centres) if gap[0] > pitch]
     if wide:
         length, start, end = max(wide, key=lambda gap: gap[0])
@@ -184,10 +180,32 @@ def check_ring(cell, ring, regions):
     return errors
 
 
+def check_ring(cell, ring, regions):
+    """Errors of one manifest ring against the merged Activ, Metal1 and Cont of a cell that it alone guards."""
+    errors, holes = _loops(cell, ring, regions)
+    footprint = band(ring)
+    outside = kdb.Region()
+    for hole in holes:
+        outside += (regions["Activ"] - footprint) - hole
+    errors += [f"{ring_name(cell, ring)} does not enclose the Activ at {span_text(piece.bbox())}"
+               for piece in by_place(outside.merged())]
+    return errors + _contact_row(cell, ring, regions)
+
+
 def check_rings(cell, rings, regions):
+    """One ring is checked alone; in a cell of several, every Activ must lie in some ring's band or closed hole."""
+    if len(rings) < 2:
+        return [error for ring in rings for error in check_ring(cell, ring, regions)]
     errors = []
+    covered = kdb.Region()
     for ring in rings:
-        errors += check_ring(cell, ring, regions)
+        found, holes = _loops(cell, ring, regions)
+        errors += found + _contact_row(cell, ring, regions)
+        covered += band(ring)
+        for hole in holes:
+            covered += hole
+    for piece in by_place((regions["Activ"] - covered.merged()).merged()):
+        errors.append(f"{cell}: no guard ring encloses the Activ at {span_text(piece.bbox())}")
     return errors
 
 
