@@ -85,3 +85,13 @@ def test_irst_must_be_a_current():
     block = csa_sg13g2()
     with pytest.raises(RuleError, match="IRST"):
         Csa(block.kit, block.devices, block.capacitors, 100 * ureg.nanovolt, block.bias_filter)
+
+
+# MODEL RANGE
+@pytest.mark.xfail(strict=True, reason="misses:csa-servo-length; the servo's 0.3/40 um devices are four times "
+                                       "longer than the models' range")
+def test_every_length_within_the_model_range():
+    block = csa_sg13g2()
+    longest = block.kit.model_range("mos_length")
+    over = [d.role for d in block.devices if d.mos.length_nm > longest.max_nm]
+    assert over == [], f"over {longest.max_nm} nm ({longest.source}): {', '.join(over)}"

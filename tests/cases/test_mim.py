@@ -23,6 +23,23 @@ def test_grid_puts_the_small_group_in_the_middle(kit):
     assert len(ring) == 16 and set(ring) == {DUMMY}
 
 
+@pytest.mark.parametrize("inward", [("big", "small", "mid"), ("small", "mid", "big")])
+def test_inward_order_fills_from_the_centre(kit, inward):
+    # 1 + 8 + 16 units fill a 5 x 5 core; the first named group takes the middle whatever its size
+    groups = (("small", 1), ("mid", 8), ("big", 16))
+    grid = array(kit, groups=groups, inward=inward).grid
+    centre = grid[(3, 3)]
+    assert centre == inward[0]
+    corner = grid[(1, 1)]
+    assert corner == inward[-1]
+
+
+@pytest.mark.parametrize("inward", [("cf",), ("cf", "cf"), ("cf", "cinj", "cs"), ("cf", "nothing"), ["cinj", "cf"]])
+def test_inward_must_name_each_group_once(kit, inward):
+    with pytest.raises(RuleError, match="inward order"):
+        array(kit, inward=inward)
+
+
 def test_core_fills_a_rectangle(kit):
     assert array(kit, groups=(("a", 4), ("b", 2))).core == (3, 2)
     assert array(kit, groups=(("a", 7),)).core == (7, 1)

@@ -196,8 +196,11 @@ def csa_sg13g2():
         Device("SK", mos("n", 0.3, 40, 1), "IN", "S", "VSS"),
         Device("SX", mos("p", 0.3, 5, 1), "S", "OUT", "IN"),
     )
-    # 196 units fill a 14 x 14 core; cbn takes the area of the 50 um square that it replaces, less 3 %
-    capacitors = MimArray(kit, 6.4 * um, (("cf", 8), ("cinj", 1), ("cs", 128), ("cbn", 59)))
+    # 196 units fill a 14 x 14 core; cbn takes the area of the 50 um square that it replaces, less 3 %.
+    # C_s rings C_F, and the filter's plates stay off OUT's straps, because OUT coupled into the sink's
+    # gate pulls the sink and costs charge gain. The listed order puts C_F's bottom strap next to VSS.
+    capacitors = MimArray(kit, 6.4 * um, (("cinj", 1), ("cbn", 59), ("cs", 128), ("cf", 8)),
+                          inward=("cinj", "cf", "cs", "cbn"))
     bias_filter = Resistor(kit, 0.5 * um, 15 * um, 20)
     return Csa(kit, devices, capacitors, irst=25 * ureg.nanoampere, bias_filter=bias_filter)
 

@@ -53,12 +53,16 @@ class MimArray:
     the channel below. Tops are gathered on the left and bottoms on the right by Metal3
     connectors, so a group's two plates never run side by side. Dummies tie their top
     plate to their bottom plate, and their bottom plates join into one ring on the rail.
+
+    Groups fill the places nearest the centre first, the smallest group first unless inward
+    names the order. Within a channel the straps follow the order of groups.
     """
 
     kit: Kit
     unit: object                       # side of the square MIM
     groups: tuple                      # (name, unit count) pairs, such as (("cf", 8), ("cinj", 1))
     rail: str = "VSS"
+    inward: tuple = ()                 # group names from the centre outwards; by unit count when empty
 
     def __post_init__(self):
         if not isinstance(self.kit, Kit):
@@ -86,6 +90,9 @@ class MimArray:
             raise RuleError(f"group names {names} repeat")
         if not self.rail:
             raise RuleError("a MimArray needs a rail net for its dummies")
+        if self.inward and (not isinstance(self.inward, tuple) or sorted(map(str, self.inward)) != sorted(names)
+                            or len(self.inward) != len(names)):
+            raise RuleError(f"inward order {list(self.inward)} does not name each group {names} once")
 
     # SIZES
     @property
@@ -126,6 +133,8 @@ class MimArray:
         places = sorted(((r, c) for r in range(rows) for c in range(columns)),
                         key=lambda p: ((p[0] - centre[0]) ** 2 + (p[1] - centre[1]) ** 2, p))
         order = sorted(enumerate(self.groups), key=lambda item: (item[1][1], item[0]))
+        if self.inward:
+            order = sorted(order, key=lambda item: self.inward.index(item[1][0]))
         grid = {(r, c): DUMMY for r in range(rows + 2) for c in range(columns + 2)}
         for _, (name, count) in order:
             for r, c in places[:count]:
