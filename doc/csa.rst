@@ -1,7 +1,7 @@
 Charge-sensitive amplifier
 ==========================
 
-The CSA follows the thesis *Integrated front-end systems for charged-particle detection applying gain-boosting techniques*, Section 3.2.1 and Figure 3.2: a single-ended folded cascode with a PMOS input, an NMOS cascode regulated by a common-source auxiliary amplifier (Figure 3.2(b)), a plain PMOS cascode load, and a PMOS in triode as the feedback resistor across C_F. On SG13G2 it exists as a schematic, ``cells/sg13g2/csa.spice``, written by ``src/wheelwright_cells/blocks/csa.py`` from the primitives, so its diffusion areas are the ones the layout will draw. The layout comes later.
+The CSA follows the thesis *Integrated front-end systems for charged-particle detection applying gain-boosting techniques*, Section 3.2.1 and Figure 3.2: a single-ended folded cascode with a PMOS input, an NMOS cascode regulated by a common-source auxiliary amplifier (Figure 3.2(b)), a plain PMOS cascode load, and a PMOS in triode as the feedback resistor across C_F. On SG13G2 ``src/wheelwright_cells/blocks/csa.py`` writes the schematic, ``cells/sg13g2/csa.spice``, and draws the layout from the same primitives, so the schematic's diffusion areas are the drawn ones.
 
 Circuit on SG13G2
 -----------------
@@ -15,8 +15,8 @@ Circuit on SG13G2
      - current at tt
    * - MIN
      - input, ``sg13_lv_pmos``, gate on IN, drain on the folding node X
-     - 27 × 10/0.5 µm
-     - 212 µA
+     - 20 × 10/0.5 µm
+     - 210 µA
    * - SINK
      - folding current sink, gate on BNF
      - 45 × 6/2 µm
@@ -27,11 +27,11 @@ Circuit on SG13G2
      - 24.5 µA
    * - AUX, AUXL
      - auxiliary amplifier, gate on X, output on CASN's gate
-     - 1 × 3/1 µm, 4 × 16/1 µm
+     - 1 × 3/1 µm, 8 × 8/1 µm
      - 5 µA
    * - SRCP, CASP
      - PMOS cascode load
-     - 20 × 16/1 µm each
+     - 40 × 8/1 µm each
      - 24.5 µA
    * - RST
      - reset, in triode between IN and OUT, gate on IRST
@@ -43,15 +43,15 @@ Circuit on SG13G2
      - 25 nA
    * - MINR, RSINK
      - copy of MIN at its current density, which sets R at IN's DC level
-     - 1 × 5.5/0.5 µm, 1 × 4.5/2 µm
+     - 1 × 4.1/0.5 µm, 1 × 4.5/2 µm
      - 4.5 µA
    * - BP, BPN, BN, BP2N, BP2
      - bias from IBIAS, and the PMOS cascode's gate
-     - 8 × 16/1, 8 × 16/1, 2 × 6/2, 1 × 2.5/2, 1 × 1/1 µm
+     - 16 × 8/1, 16 × 8/1, 2 × 6/2, 1 × 2.5/2, 1 × 1/1 µm
      - 10, 10, 10, 2, 2 µA
-   * - RBN1 to RBN20, CBN
-     - low-pass filter of SINK's gate (BN to BNF): ``rhigh`` and one ``cap_cmim`` to VSS
-     - 20 segments of 0.5 × 15 µm (1 MΩ), 50 × 50 µm (3.8 pF)
+   * - RBN1 to RBN20, CBN1 to CBN59
+     - low-pass filter of SINK's gate (BN to BNF): ``rhigh``, and ``cap_cmim`` units to VSS in the block's MIM array
+     - 20 segments of 0.5 × 15 µm (1 MΩ), 59 units of 6.4 µm (3.7 pF)
      -
    * - SU, CW, WD
      - power-on bypass of that filter
@@ -62,20 +62,34 @@ Circuit on SG13G2
      - 8 and 1 units
      -
 
-The block draws 266 µA at tt, 264 µA at ss and 271 µA at ff (``make sizing``), against 350 µA. IRST is 25 nA nominal. MIN is sized by gm/ID: 27 fingers put it at gm/ID 15.8 at 200 µA (``design/sizing.py``). A wider device would lower its V_SG and take room from the PMOS load at the fast-hot crossing, so its gate capacitance stays at 0.79 pF, below the noise optimum of C_det/3.
+The block draws 266 µA at tt, 264 µA at ss and 271 µA at ff (``make sizing``), against 350 µA. IRST is 25 nA nominal. MIN is sized by gm/ID: 20 fingers put it at gm/ID 14.2 at 200 µA (``design/sizing.py``). OUT rests at IN's level, so SRCP and CASP share V_SG(MIN), and R12 asks for 2(V_DS,sat + 50 mV) of it at every condition. With 27 fingers V_SG(MIN) was 354 mV at the fast-hot crossing against 363 mV. With 20 fingers it is 376 mV, 14 mV over, and the gate capacitance falls from 0.79 pF to 0.6 pF, further below the noise optimum of C_det/3. MINR shrinks with MIN so that R keeps MIN's current density. Every PMOS finger is at most 10 µm wide, the top of the models' width range (``sg13g2_moslv_parm.lib``), so the loads and the bias mirror have 8 µm fingers.
 
-The folding node sits at V_GS of AUX, 0.25 V to 0.39 V over the corners and crossings. At slow-cold it leaves CASN 76 mV of margin at rest and only 3 mV at the bottom of the 40 fC swing (``doc/csa_sizing.rst``), so the linearity row at 40 fC is the one to watch there. The DC-shifted auxiliary amplifier was tried with a shift of I·R on ``rhigh``, but the resistor's temperature coefficient of −2300 ppm/K moved the folding node the wrong way, to 0.38 V cold and 0.17 V hot, so the plain amplifier stays.
+The folding node sits at V_GS of AUX, 0.25 V to 0.39 V over the corners and crossings. IN sits 17 mV lower since MIN was narrowed, so at slow-cold CASN has 60 mV of margin at rest and leaves saturation 13 mV before the bottom of the 40 fC swing (``doc/csa_sizing.rst``). A wider AUX lowers the folding node, but two fingers already take SINK under 50 mV at fast-hot, so AUX stays at one finger and the 40 fC end of the range is the one to watch at slow-cold. The DC-shifted auxiliary amplifier was tried with a shift of I·R on ``rhigh``, but the resistor's temperature coefficient of −2300 ppm/K moved the folding node the wrong way, to 0.38 V cold and 0.17 V hot, so the plain amplifier stays.
 
 The reset's replica must not take its source from OUT. With the source on OUT, the reset gate follows OUT, so during start-up, while IN is low and OUT high, the reset device carries about 1 nA and IN cannot charge. Node R, a diode copy of MIN at its current density, sits at IN's DC level from power-up on, so the reset gate stays low while IN charges and the reset device carries 0.66 µA to 2.9 µA (``make sizing``). The same change keeps the replica off OUT, which the loop probe's split between amplifier and feedback needs. With the replica on OUT, the broken loop moves the reset's gate against its channel, and the probe reads the loop gain 36 dB low.
 
-The bias chain was the largest noise source. The IBIAS diode, its PMOS copy and the BN diode reach SINK multiplied by the mirror ratio of 22.5, which gave about 1880 e⁻ of a total of 1909 e⁻ at tt in the noise bench. SINK's gate is therefore held behind a low-pass filter of 1 MΩ and 3.8 pF (τ about 3.8 µs), which brings the ENC to 426 e⁻ to 507 e⁻ over the corners. The resistor's own noise at the shaper's band falls as √R/τ, so the filter takes a large capacitor and a modest resistor. The capacitor is a MIM to VSS, because a MOS capacitor either sits in depletion at 0.3 V or, with its channel on VDD, couples the supply's ramp onto the sink's gate at power-up.
+The bias chain was the largest noise source. The IBIAS diode, its PMOS copy and the BN diode reach SINK multiplied by the mirror ratio of 22.5, which gave about 1880 e⁻ of a total of 1909 e⁻ at tt in the noise bench. SINK's gate is therefore held behind a low-pass filter of 1 MΩ and 3.8 pF (τ about 3.8 µs), which brought the ENC to 426 e⁻ to 507 e⁻ over the corners. The resistor's own noise at the shaper's band falls as √R/τ, so the filter takes a large capacitor and a modest resistor. The capacitor is a MIM to VSS, because a MOS capacitor either sits in depletion at 0.3 V or, with its channel on VDD, couples the supply's ramp onto the sink's gate at power-up.
 
 The filter alone breaks start-up. The sink comes up a few microseconds late, the reset charges IN past its operating point meanwhile, and IN then discharges only through the reset's weak-inversion current of about 1 nA. So a power-on bypass joins BNF to BN during start-up: the supply's ramp couples W high through CW, SU conducts until WD has drained W through about 15 µs, and from then on the filter works. At the operating point W sits at 0.1 mV, and SU is off.
 
 The sizing misses two of its own limits, which stand on ``signoff/pending``:
 
-- R_F is 17 MΩ to 51 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
-- SRCP has 44 mV at slow-cold and CASP 37 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature.
+- R_F is 16.6 MΩ to 51.2 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
+- SRCP has 47 mV at slow-cold and CASP 34 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
+
+Layout on SG13G2
+----------------
+
+``CSA.draw()`` places every device as its own ``Mos`` in a guard ring on its body net, the bias filter's ``rhigh`` in a substrate ring, and C_F, C_inj, C_s and the filter's capacitor as groups of one ``MimArray`` with its ring of dummies. The helpers are in ``blocks/floorplan.py``. The block is 353 × 249 µm.
+
+- The parts sit in four bands. Each band has a row under a routing channel and a row over it. The first band holds the signal path (MIN, RST, SX, SA, SB, SK, CASN, AUX and SINK under the channel, the PMOS load and the bias mirror over it), the second the bias chain, the filter's resistor and the power-on bypass, and the third and fourth the servo's long devices.
+- The MIM array sits over the first channel, at the right, so its pins drop straight into it.
+- Stubs from a row under a channel rise on Metal3, and stubs from the row over it drop on Metal5, so the two rows never share a layer. Buses run on Metal4, one track per net. A net in more than one channel rises on Metal3 in the strip at the left edge.
+- The ports are Metal1 pads on that strip, at their buses in the first channel, with MIN the first part beside IN's pad.
+- IN takes the lowest track of the first channel and OUT the highest, with the rails and bias nets between them.
+- Only VSS taps the substrate. CW's n-well ring is on W, its body.
+
+The first extraction showed that OUT must stay away from BNF, the sink's filtered gate. C_F's bottom-plate straps ran beside the filter capacitor's top-plate straps, 6.8 fF from OUT to BNF. A step on OUT then moves BNF by C/3.7 pF, SINK's 3.6 mS turns that into a current, and M_in takes it back from the detector's charge. The charge bench at tt read −2.01 % instead of about −0.6 %, and removing OUT's wiring capacitors from the extracted netlist restored the schematic's step. ``MimArray`` now takes an inward order, and the CSA's array places C_inj, C_F, C_s and the filter's units from the centre outwards. It also lists the groups so that C_F's bottom strap lies next to a VSS strap. OUT to BNF fell to 0.75 fF, and the step at tt to within 0.25 % of the schematic's step scaled by the extracted C_F.
 
 Results on the schematic
 ------------------------

@@ -130,7 +130,7 @@ The second review also found faults in the plan's benches. Rows R10 and R14 came
      - OUT rests at IN's level, so SRCP and CASP share exactly V_SG(M_in). The headroom table checked ff only at −40 °C.
      - medium
      - ``design/sizing.py`` holds V_SG(M_in) ≥ 2(V_DS,sat + 50 mV) of the load, counted device by device, at every corner and crossing.
-     - ``tests/cases/test_sizing.py``: room 1 mV short fails and 1 mV over passes, with the two devices' V_DS,sat unequal in both orders. ``make sizing`` (``doc/csa_sizing.rst``) shows the SG13G2 load 9 mV short at the fast-hot crossing, where the loop bench still reads 79.5 dB; the resize stands on ``misses:csa-sizing-crossing-margins``. SKY130 comes with its CSA.
+     - ``tests/cases/test_sizing.py``: room 1 mV short fails and 1 mV over passes, with the two devices' V_DS,sat unequal in both orders. ``make sizing`` (``doc/csa_sizing.rst``) shows the SG13G2 load 14 mV over at the fast-hot crossing since M_in went from 27 to 20 fingers (it was 9 mV short). SKY130 comes with its CSA.
    * - R13
      - A guard on the IRST pin voltage cannot pass in ``startup``, or guards nothing.
      - At the start of the ramp VDD is 0 V, so the pin cannot sit 0.1 V above VSS, and a guard at the end only lets the gate sit below VSS during start-up.

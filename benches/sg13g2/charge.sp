@@ -1,5 +1,5 @@
 * charge bench, step at 10 fC into 5 pF against 1/C_F, with C_F measured on a second copy at 1 MHz;
-* a second pass in the same run with 10 nA of leakage into IN, its figures named *_leak
+* the same circuit with 10 nA of leakage into IN is benches/sg13g2/charge_leak.sp
 Vdd vdd 0 {vdd}
 
 * CSA WITH ITS DETECTOR, LOAD AND LEAKAGE
@@ -42,8 +42,8 @@ print cf_ff
 set cfv = "$&cf_ff"
 
 * The held copy's servo integrates the drop it is held at and rails, and an operating point seeded from
-* that state can land tens of mV off on OUT. Each pass re-reads the circuit after its C_F, so the held
-* copy is back at 0 V with its servo at rest, and the next operating point starts afresh.
+* that state can land tens of mV off on OUT. The circuit is read again after C_F, so the held copy is
+* back at 0 V with its servo at rest before the step.
 reset
 
 * step and rise
@@ -60,70 +60,5 @@ meas tran t10 when v(out)=$l10v fall=1 from=2u
 meas tran t90 when v(out)=$l90v fall=1 from=2u
 let rise_ns = (t90 - t10)*1e9
 print step_mv gain_error_pct rise_ns
-
-* PASS WITH 10 nA INTO IN, from the circuit as read, so no state of the first pass seeds its operating point
-reset
-alter ileak dc = 10n
-op
-let vin0_leak = v(in)
-let vout0_leak = v(out)
-let drop_mv_leak = (v(in) - v(out))*1e3
-let ibias_pct_leak = 100*min(max(v(ibias)/0.1, 0), 1)
-let irst_pct_leak = 100*min(max(v(irst)/0.1, 0), 1)
-print vin0_leak vout0_leak drop_mv_leak ibias_pct_leak irst_pct_leak
-if ibias_pct_leak < 99 or irst_pct_leak < 99
-  echo "error: a bias sink delivers under 99 % of its current at the operating point with leakage"
-  quit 1
-end
-
-* C_F at this operating point
-alter vhin dc = vin0_leak
-alter vhout dc = vout0_leak
-ac lin 1 1meg 1meg
-let cf_ff_leak = imag(i(vhin))/(2*pi*1e6)*1e15
-print cf_ff_leak
-set cfv = "$&cf_ff_leak"
-reset
-alter ileak dc = 10n
-
-* servo and reset time constants: the band pass from a current into IN to OUT, R_F s tau_s over
-* (s^2 tau_F tau_s + s tau_s + 1), whose -3 dB corners are 1/tau_s and 1/tau_F while tau_s >> tau_F
-alter @ileak[acmag] = 1
-ac dec 40 0.1 10meg
-let zout = mag(v(out))
-meas ac zpeak max zout
-let zcorner = zpeak/sqrt(2)
-set zcornerv = "$&zcorner"
-meas ac f_servo when zout=$zcornerv rise=1
-meas ac f_reset when zout=$zcornerv fall=1
-let servo_tau_us_leak = 1e6/(2*pi*f_servo)
-let reset_tau_us_leak = 1e6/(2*pi*f_reset)
-let servo_ratio_leak = servo_tau_us_leak/reset_tau_us_leak
-print servo_tau_us_leak reset_tau_us_leak servo_ratio_leak
-alter @ileak[acmag] = 0
-
-* step and rise
-tran 0.1n 2.6u 1.9u
-meas tran base_leak find v(out) at=1.99u
-meas tran low_leak min v(out) from=2u to=2.6u
-let step_mv_leak = (base_leak - low_leak)*1e3
-let gain_error_pct_leak = 100*((base_leak - low_leak)/(10e-15/($cfv*1e-15)) - 1)
-let l10 = base_leak - 0.1*(base_leak - low_leak)
-let l90 = base_leak - 0.9*(base_leak - low_leak)
-set l10v = "$&l10"
-set l90v = "$&l90"
-meas tran t10_leak when v(out)=$l10v fall=1 from=2u
-meas tran t90_leak when v(out)=$l90v fall=1 from=2u
-let rise_ns_leak = (t90_leak - t10_leak)*1e9
-print step_mv_leak gain_error_pct_leak rise_ns_leak
-set stepv = "$&step_mv_leak"
-
-* undershoot with the servo carrying the leakage: OUT returning above its rest level after the step,
-* over 600 us (15 tau_F at the slowest corner)
-tran 50n 602u 0 200n
-meas tran rest_leak find v(out) at=1.99u
-meas tran over_leak max v(out) from=10u to=602u
-let undershoot_pct_leak = 100*(over_leak - rest_leak)*1e3/$stepv
-print undershoot_pct_leak
 .endc
 .end
