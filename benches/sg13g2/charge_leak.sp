@@ -60,7 +60,7 @@ print servo_tau_us_leak reset_tau_us_leak servo_ratio_leak
 alter @ileak[acmag] = 0
 
 * step and rise
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base_leak find v(out) at=1.99u
 meas tran low_leak min v(out) from=2u to=2.6u
 let step_mv_leak = (base_leak - low_leak)*1e3

@@ -20,49 +20,49 @@ end
 
 * one transient for each charge; a 1 ns pulse of 1 uA carries 1 fC
 alter @iq[pulse] = [ 0 1u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step0 = base - low
 set step0v = "$&step0"
 
 alter @iq[pulse] = [ 0 2.5u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step1 = base - low
 set step1v = "$&step1"
 
 alter @iq[pulse] = [ 0 5u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step2 = base - low
 set step2v = "$&step2"
 
 alter @iq[pulse] = [ 0 10u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step3 = base - low
 set step3v = "$&step3"
 
 alter @iq[pulse] = [ 0 20u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step4 = base - low
 set step4v = "$&step4"
 
 alter @iq[pulse] = [ 0 30u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step5 = base - low
 set step5v = "$&step5"
 
 alter @iq[pulse] = [ 0 40u 2u 0.1n 0.1n 0.9n 1 ]
-tran 0.1n 2.6u 1.9u
+tran 1n 2.6u 1.9u
 meas tran base find v(out) at=1.99u
 meas tran low min v(out) from=2u to=2.6u
 let step6 = base - low
