@@ -91,64 +91,124 @@ Layout on SG13G2
 
 The first extraction showed that OUT must stay away from BNF, the sink's filtered gate. C_F's bottom-plate straps ran beside the filter capacitor's top-plate straps, 6.8 fF from OUT to BNF. A step on OUT then moves BNF by C/3.7 pF, SINK's 3.6 mS turns that into a current, and M_in takes it back from the detector's charge. The charge bench at tt read −2.01 % instead of about −0.6 %, and removing OUT's wiring capacitors from the extracted netlist restored the schematic's step. ``MimArray`` now takes an inward order, and the CSA's array places C_inj, C_F, C_s and the filter's units from the centre outwards. It also lists the groups so that C_F's bottom strap lies next to a VSS strap. OUT to BNF fell to 0.75 fF, and the step at tt to within 0.25 % of the schematic's step scaled by the extracted C_F.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-``signoff run signoff/csa-sg13g2.toml`` at commit f02a719 holds the schematic to every row, at tt, ss and ff and over 40 mismatch samples at 1.08 V at tt and at ss. Each row stays open on ``signoff/pending`` until the layout exists. The table gives the worst value over the corners, or over the 80 samples for the low-voltage rows, from that run.
+``signoff run signoff/csa-sg13g2.toml`` at commit b4e02f7 signs the layout off in DRC, LVS, extraction, LEF and the rebuilt views, and holds the extracted netlist to every row at tt, ss and ff and over 40 mismatch samples at 1.08 V at tt and at ss. Both faults, ``rgc_input_open`` and ``cf_short``, are caught. The table gives the worst value over the corners, or over the 80 samples for the low-voltage rows, from that run.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - worst on the schematic
-   * - ``open_loop_gain``
+     - worst, extracted
+   * - ``open_loop_gain``, with 10 nA
      - at least 66 dB
-     - 78.1 dB (ss)
-   * - ``phase_margin``
+     - 79.2 dB (ss), 78.3 dB
+   * - ``phase_margin``, with 10 nA
      - at least 50°
-     - 83.5° (ss)
+     - 83.9° (ss), 83.9°
    * - ``lv_open_loop_gain``, ``lv_phase_margin``
      - 66 dB, 50°
-     - 78.0 dB, 83.4°
+     - 79.0 dB, 83.8°
    * - ``supply_current``
      - at most 350 µA
      - 271.0 µA (ff)
    * - ``charge_gain``
      - ±3 %
-     - −0.93 % (ff)
+     - −1.33 % (ff)
    * - ``lv_charge_gain``
      - ±3 %
-     - −0.69 %
+     - −1.57 %
    * - ``rise_time``
      - at most 40 ns
-     - 14.2 ns (ss)
-   * - ``enc``
+     - 16.9 ns (ss)
+   * - ``enc``, with 10 nA
      - at most 900 e⁻
-     - 507 e⁻ (ss)
-   * - ``enc_model``
+     - 542 e⁻ (ss), 565 e⁻
+   * - ``enc_model``, with 10 nA
      - 0.5 to 2
-     - 0.547 (ff)
-   * - ``startup``
+     - 0.558 (ff), 0.644
+   * - ``enc_rise_hand``
+     - 0.7 to 1.3
+     - 0.898 (ss)
+   * - ``startup``, with 10 nA
      - 1
-     - 1
+     - 1, 1
    * - ``linearity`` (stretch)
      - at most 1 %
-     - 0.042 % (ff)
+     - 0.015 % (ss)
    * - ``enc_slope`` (stretch)
      - at most 122 e⁻/pF
-     - 73 e⁻/pF (ss)
+     - 80 e⁻/pF (ss)
 
-At tt the noise bench reads 466 e⁻. Equations (2.33) to (2.36) of the thesis, Section 2.7, give 279 e⁻ from M_in (231 e⁻), the sink (148 e⁻) and the reset (49 e⁻), against 261 e⁻, 164 e⁻ and 71 e⁻ for the same devices in ``.noise``. The model leaves out the induced gate noise, the reset device's thermal-noise factor of the kit's PMOS, and every other device, which together give 343 e⁻, mostly from the bias filter's resistor and the rest of the bias chain. Its ratio to ``.noise`` is 0.55 to 0.64 over the corners.
+The ``charge_leak`` rows come from ``signoff sim signoff/csa-sg13g2.toml charge_leak`` after that run, at the same corners. In the run itself they had no figure at ff, where the operating point with 10 nA did not converge on the extracted netlist. Gmin and source stepping failed, and ngspice's transient operating point stopped with the servo unsettled and 49 mV across the reset. The deck now sets S to 0.2 V as a first guess (``.nodeset``), and the operating point converges at every corner with 0.45 mV across the reset at ff, as on the schematic.
 
-The loop crosses 0 dB at 21 MHz to 25 MHz. At tt the Tian probe reads 80.98 dB and 84.4°, Middlebrook's double injection at the same break 80.98 dB and 84.4°, and the open loop with a DC-preserving break 81.02 dB (``tests/cases/test_loop.py``). The in-situ C_F at tt is 498.1 fF, 0.3 % under the hand calculation of 499.7 fF for eight 6.4 µm units. Before the bias filter the charge gain sat about 1 % high against it in every run, and with the filter it sits 0.4 % to 0.9 % low. Neither offset is explained yet.
+.. list-table::
+   :header-rows: 1
 
-Outside CI, ``signoff sim signoff/csa-sg13g2.toml loop --schematic`` and the same for ``startup`` ran at the two crossings at the low supply:
+   * - row
+     - limit
+     - worst, extracted
+   * - ``charge_gain_leak``
+     - ±3 %
+     - −1.28 % (ff)
+   * - ``rise_time_leak``
+     - at most 40 ns
+     - 16.9 ns (ss)
+   * - ``undershoot_leak``
+     - at most 5 %
+     - 4.68 % (ss)
+   * - ``servo_time_constant``
+     - at least 20
+     - 24.6 (ss)
 
-- slow-cold (ss, −40 °C, 1.08 V): 81.3 dB, 83.7°, 28.8 MHz, and OUT settles within 1.6 mV of its operating point 50 µs after the ramp, with the IRST pin at 0.15 V;
-- fast-hot (ff, 85 °C, 1.08 V): 74.1 dB, 84.6°, 19.2 MHz, and OUT settles within 4.1 mV.
+The same run at tt against the schematic run of commit 32c91a6, the same circuit before its layout:
 
-With the leakage servo the fast-hot crossing reads 79.5 dB, 84.8° and 18.9 MHz, and 80.3 dB with 10 nA. The sizing report's fast-hot row shows the PMOS load 9 mV short of R12's 2(V_DS,sat + 50 mV): V_SG(M_in) is 354 mV against 363 mV (``doc/csa_sizing.rst``). The resize that R12 asks for is not done yet.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - loop gain
+     - 81.7 dB
+     - 81.8 dB
+   * - phase margin
+     - 85.3°
+     - 84.7°
+   * - unity-gain frequency
+     - 21.6 MHz
+     - 19.8 MHz
+   * - ENC at 5 pF
+     - 502 e⁻
+     - 496 e⁻
+   * - C_F in the charge bench
+     - 498.2 fF
+     - 506.3 fF
+
+The extracted netlist holds 8.20 fF between IN and OUT. The schematic's C_F plus that coupling is 506.45 fF, and the charge bench reads 506.26 fF on the extracted block, 0.04 % under it.
+
+In the schematic run of commit f02a719, before the servo and the resize, the noise bench read 466 e⁻ at tt. Equations (2.33) to (2.36) of the thesis, Section 2.7, give 279 e⁻ from M_in (231 e⁻), the sink (148 e⁻) and the reset (49 e⁻), against 261 e⁻, 164 e⁻ and 71 e⁻ for the same devices in ``.noise``. The model leaves out the induced gate noise, the reset device's thermal-noise factor of the kit's PMOS, and every other device, which together give 343 e⁻, mostly from the bias filter's resistor and the rest of the bias chain. Its ratio to ``.noise`` is 0.55 to 0.64 over the corners.
+
+In that run the loop crossed 0 dB at 21 MHz to 25 MHz. At tt the Tian probe read 80.98 dB and 84.4°, Middlebrook's double injection at the same break 80.98 dB and 84.4°, and the open loop with a DC-preserving break 81.02 dB (``tests/cases/test_loop.py``). The in-situ C_F at tt is 498.1 fF, 0.3 % under the hand calculation of 499.7 fF for eight 6.4 µm units. Before the bias filter the charge gain sat about 1 % high against it in every run, and with the filter it sits 0.4 % to 0.9 % low. Neither offset is explained yet.
+
+Outside CI, ``signoff sim signoff/csa-sg13g2.toml loop`` and the same for ``startup`` ran at the two crossings at the low supply, with ``--corner ss --at temp=-40 --at vdd=1.08`` and ``--corner ff --at temp=85 --at vdd=1.08``, after MIN went to 20 fingers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - schematic
+     - extracted
+   * - fast-hot loop, without and with 10 nA
+     - 79.8 dB, 85.4°; 79.4 dB
+     - 80.6 dB, 84.9°, 16.3 MHz; 79.4 dB
+   * - slow-cold start-up, without and with 10 nA
+     - settled, OUT 0.64 mV and 0.43 mV from its operating point, IRST pin at 0.13 V
+     - no figure: the operating point with 10 nA does not converge
+
+On the extracted netlist at slow-cold, gmin and source stepping fail on the operating point with 10 nA, and ngspice's transient operating point lands on the state in which both bias sinks carry nothing. The bench then fails on the sinks' compliance. The first guess for S that mends ``charge_leak`` at ff does not help here, with or without reading the circuit again before the pass. This stands on ``signoff/pending`` as ``misses:csa-startup-slow-cold-extracted``.
 
 Rules for the design
 --------------------

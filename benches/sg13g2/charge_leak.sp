@@ -18,6 +18,10 @@ Bcirst cirst 0 I = {irst_nominal}*min(max(v(cirst)/0.1, 0), 1)
 Vhin cin 0 dc 0
 Vhout cout 0 dc 0 ac 1
 
+* S, the servo's capacitor, starts at its settled level as a first guess. Without it the operating point
+* with 10 nA fails to converge on the extracted block at ff, and ngspice stops with the servo unsettled.
+.nodeset v(xdut.s)=0.2
+
 .control
 * PASS WITH 10 nA INTO IN
 alter ileak dc = 10n
