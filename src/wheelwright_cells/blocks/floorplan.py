@@ -147,7 +147,7 @@ def _row(parts, x, y, top_aligned):
     for part in parts:
         placed.append((part, x, y + (height - part.height if top_aligned else 0)))
         x += part.width + GAP
-    return placed, x - GAP, height
+    return placed, height
 
 
 def _stubs_apart(name, stubs):
@@ -176,7 +176,7 @@ def draw(kit, bands, ports, array=None):
     riser_x = {net: riser_start + k * TRACK for k, net in enumerate(spread)}
     left = riser_start + len(spread) * TRACK + GAP
 
-    # PLACEMENT
+    # PLACEMENT: the array starts right of every row but the first band's lower one
     widest = 0
     for k, band in enumerate(bands):
         for row in (band.below, band.above) if k else (band.above,):
@@ -185,18 +185,14 @@ def draw(kit, bands, ports, array=None):
 
     y = 0
     for k, band in enumerate(bands):
-        below, right, below_height = _row(band.below, left, y, top_aligned=True)
-        if k and band.below and right > array_x - GAP and array:
-            raise RuleError(f"band {k}: its lower row reaches x = {right} nm, over the array")
+        below, below_height = _row(band.below, left, y, top_aligned=True)
         nets = nets_of[k]
         middle = sorted(nets - set(band.first) - set(band.last))
         order = [n for n in band.first if n in nets] + middle + [n for n in band.last if n in nets]
         channel = y + below_height + MARGIN
         band.tracks = {net: channel + WIRE // 2 + index * TRACK for index, net in enumerate(order)}
         top = channel + (len(order) - 1) * TRACK + WIRE + MARGIN
-        above, right, above_height = _row(band.above, left, top, top_aligned=False)
-        if right > array_x - GAP and array:
-            raise RuleError(f"band {k}: its upper row reaches x = {right} nm, over the array")
+        above, above_height = _row(band.above, left, top, top_aligned=False)
         band.placed = [(p, x, yy, "up") for p, x, yy in below] + [(p, x, yy, "down") for p, x, yy in above]
         if k == 0 and array:
             band.placed.append((array, array_x, top, "down"))
