@@ -1,3 +1,5 @@
+import math
+
 import pint
 
 ureg = pint.UnitRegistry()
@@ -18,6 +20,8 @@ def length_nm(value, what="length"):
     if not value.check("[length]"):
         raise UnitError(f"{what} must be a length, not {value.units}")
     exact = value.to(nm).magnitude
+    if not math.isfinite(exact):
+        raise UnitError(f"{what} {value} is not a finite length")
     whole = round(exact)
     if abs(exact - whole) > 1e-6:
         raise UnitError(f"{what} of {value} is not a whole number of nanometres")

@@ -221,3 +221,9 @@ def test_schematic_resistance(simulated, name):
     if segments > 1:
         assert simulated[name] != pytest.approx(expected * (segments - 1) / segments, rel=0.01)
     assert simulated[name] != pytest.approx(hand_ohm(2 * width, length, segments), rel=0.01)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_width_not_finite(kit, value):
+    with pytest.raises(RuleError, match="not a finite length"):
+        make(kit, width=value * um)

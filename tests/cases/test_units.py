@@ -29,3 +29,9 @@ def test_spice_lengths():
     assert spice_um(500) == "0.5u"
     assert spice_um(4000) == "4u"
     assert spice_um(130) == "0.13u"
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_length_not_finite_fails(value):
+    with pytest.raises(UnitError, match="not a finite length"):
+        length_nm(value * um)

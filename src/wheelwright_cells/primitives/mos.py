@@ -7,7 +7,7 @@ import klayout.db as kdb
 from wheelwright_cells.kits import Kit, KitError
 from wheelwright_cells.layout import Sketch, box
 from wheelwright_cells.primitives import RuleError, on_grid, whole
-from wheelwright_cells.units import Quantity, length_nm, spice_um
+from wheelwright_cells.units import length_nm, spice_um
 
 POLARITIES = {"n": ("nmos", "Gat.a1"), "p": ("pmos", "Gat.a2")}
 GATE_SIDES = ("left", "right")
@@ -46,10 +46,8 @@ class Mos:
         if self.fingers < 1:
             raise RuleError(f"{self.fingers} fingers; a Mos has at least one")
 
-        for what, value in (("finger width", self.width), ("length", self.length)):
-            if isinstance(value, Quantity) and not math.isfinite(value.magnitude):
-                raise RuleError(f"{what} {value} is not a finite length")
-            on_grid(self.kit, what, value)
+        on_grid(self.kit, "finger width", self.width)
+        on_grid(self.kit, "length", self.length)
 
         length_rule = POLARITIES[self.polarity][1]
         least_length = self.kit.rule(length_rule)
