@@ -75,7 +75,7 @@ The filter alone breaks start-up. The sink comes up a few microseconds late, the
 The sizing misses two of its own limits, which stand on ``signoff/pending``:
 
 - R_F is 16.6 MΩ to 51.2 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
-- SRCP has 47 mV at slow-cold and CASP 34 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
+- SRCP has 47 mV at slow-cold and CASP 38 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
 
 Layout on SG13G2
 ----------------
@@ -236,7 +236,9 @@ IN is DC-coupled to the strip and collects holes, so the strip's leakage and the
 Leakage servo
 ~~~~~~~~~~~~~
 
-The sink is an NMOS of 0.3/40 µm from IN to VSS (SK). Its gate S is the output of a PMOS-input transconductor (SA with its gate on IN, SB on OUT, both 2/2 µm) whose NMOS mirror load is two stacks of four 0.3/40 µm devices, and S integrates on C_s, 128 units of the block's MIM array (about 8 pF) to VSS. The tail ST (0.3/40 µm) is mirrored through TD from TN on BN and carries about 0.1 nA, so the transconductance is near 1 nS. The servo therefore drives the DC drop across the reset device towards zero with a time constant of C_s/(G_m gm_sink R_F).
+The sink SK runs from IN to VSS and is four 0.3/10 µm NMOS in series. Its gate S is the output of a PMOS-input transconductor (SA with its gate on IN, SB on OUT, both 2/2 µm) whose NMOS mirror load is two stacks of sixteen 0.3/10 µm devices, and S integrates on C_s, 128 units of the block's MIM array (about 8 pF) to VSS. The tail ST, four 0.3/10 µm PMOS in series, is mirrored through TD from TN on BN and carries about 0.1 nA at tt (63 pA to 289 pA over the corners), so the transconductance is near 1.7 nS (``doc/csa_sizing.rst``). The servo therefore drives the DC drop across the reset device towards zero with a time constant of C_s/(G_m gm_sink R_F).
+
+Every long servo device is a ``Series`` of in-range devices, because the models cover L up to 10 µm (``sg13g2_moslv_parm.lib``) and ``Mos`` refuses a longer one. Each stack is drawn as one row of gates whose middle nodes are bare diffusion at the poly space, so the floorplan is that of the single long devices it replaced. The extrapolated 0.3/40 µm device had carried 2.2 times the current of four 0.3/10 µm NMOS in series at V_GS of 0 V to 0.1 V at tt, 3.5 to 3.7 times at ss and −40 °C, and 1.3 to 1.6 times at ff and 85 °C, while the PMOS tail agreed within 10 % at tt. The stacks therefore move the NMOS loads and the sink, not G_m. S settles 50 mV to 80 mV higher with 10 nA (0.25 V to 0.28 V over the corners), so the charge bench's first guess for S went from 0.2 V to 0.3 V. With 0.2 V the operating point at ff fell back to ngspice's transient operating point and left the servo unsettled with 62 mV across the reset.
 
 - Why so little current: an lv NMOS of 0.3/10 µm carries 25 pA to 250 pA with its gate on its source, at 27 °C and 85 °C, so a mirror load at tens of pA has no room for its diode. The loads are long stacks so that their diode still has some 60 mV to 120 mV of V_GS.
 - Why C_s and not more current: the time constant scales as C_s over the tail current, and the corners move R_F and the tail together. At 10 nA the ratio of the servo's time constant to τ_F is 44 at tt, 27.8 at ss and 45 at ff, against at least 20.
@@ -308,4 +310,4 @@ The loop bench with and without the servo agrees within 0.5 dB once both sit at 
 
 The fault ``rgc_input_open`` of ``signoff/csa-sg13g2.toml`` opens the auxiliary amplifier's input in the generator (``tests/faults/rgc_input_open.patch``). On the schematic at tt the loop bench then reads 37.5 dB and 37.4 dB with 10 nA, against 82.6 dB and 82.9 dB, and the ``open_loop_gain`` row fails (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner tt`` on a patched copy). The open gate settles where the model's gate currents put it.
 
-With no leakage the servo's sink carries 45 pA to 0.73 nA over the conditions of ``make sizing`` (``doc/csa_sizing.rst``); the most, at the fast-hot crossing, is mostly M_in's gate current at 85 °C.
+With no leakage the servo's sink carries 45 pA to 0.55 nA over the conditions of ``make sizing`` (``doc/csa_sizing.rst``); the most, at the fast-hot crossing, is mostly M_in's gate current at 85 °C.

@@ -99,6 +99,27 @@ Cascode stack
    * - VSS or VDD
      - body and guard ring
 
+Series stack
+------------
+
+``Series(unit, count)`` puts ``count`` equal single-finger devices in series under one gate, in place of a device longer than the models cover (L up to 10 µm in ``sg13g2_moslv_parm.lib``). The gates stand in one row, and each middle node is bare diffusion of Gat.b (0.18 µm), as in the shared cascode, so four 0.3/10 µm devices take a row only 0.54 µm longer than one 0.3/40 µm device. The gates share one poly strap, contacted over the source, and only the two end columns carry contacts. The schematic holds one line a member, from the drain down (``XSK_1`` to ``XSK_4``), and the middle nets are named after the device (``SK_1`` to ``SK_3``). Each member's drain and source areas count half of a middle column, so the lines match the layout in LVS.
+
+The test cells ``nmos_series4_w0p3_l10`` and ``pmos_series4_w0p3_l10`` carry the CSA's servo size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - D
+     - drain of the first member
+   * - G
+     - the common gate
+   * - S
+     - source of the last member
+   * - VSS or VDD
+     - body and guard ring
+
 Unit-capacitor array
 --------------------
 
@@ -118,6 +139,8 @@ The group wiring stays in the channels between rows. A unit's top plate leaves u
    * - VSS
      - both plates of every dummy
 
+A unit side that is an odd number of 5 nm steps (5.215 µm, 4.045 µm) has its centre half a step off the grid. The dummy ring's Metal5 strips and the rail's via stack are therefore placed on the grid point just below the centre, and every other coordinate of the array is built from grid values.
+
 A unit of 6.4 µm gives 1.5 fF/µm² × 40.96 µm² + 40 aF/µm × 25.6 µm = 62.46 fF at tt (``cornerCAP.lib`` and the ``cmim_core`` model), so C_F is 0.500 pF and C_inj 62.5 fF. The array covers 2311 µm².
 
 Rhigh resistor
@@ -136,6 +159,131 @@ Rhigh resistor
      - bulk and guard ring
 
 The model's typical sheet resistance is 1360 Ω/sq on a width narrowed by 0.04 µm twice, once in the kit's subcircuit and once in the r3_cmc model, plus 80 Ω·µm of head resistance at each end. The 4-segment test cell of 0.5 × 5 µm then comes to 66.04 kΩ in the hand calculation and 66.04 kΩ in ngspice at tt (``tests/cases/test_resistor.py``, which holds the two within 1 %).
+
+Refused parameters
+------------------
+
+A primitive checks its parameters in its constructor and raises ``RuleError`` with the rule's name, so a size that the kit or its models do not allow never reaches a layout. The table lists every refusal. Rows marked structure follow from the way the primitive is drawn, not from a kit rule. Besides these, a part of the wrong type (a kit that is not a ``Kit``, a unit that is not a ``Mos``), an empty net or rail and a gate side other than left or right are refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - parameter
+     - refused when
+     - source
+   * - every primitive
+     - any length
+     - it has no length unit, or its magnitude is complex or an array
+     - unit
+   * - every primitive
+     - any length
+     - it is NaN or infinite
+     - finite
+   * - every primitive
+     - any length, ring box corners and ring clearances included
+     - it lies off the 5 nm grid
+     - grid
+   * - ``Mos``
+     - polarity
+     - it is neither ``n`` nor ``p``
+     - structure
+   * - ``Mos``
+     - fingers
+     - it is not a whole number, or under 1
+     - structure
+   * - ``Mos``
+     - length
+     - under 0.13 µm
+     - Gat.a1 (NMOS), Gat.a2 (PMOS)
+   * - ``Mos``
+     - length
+     - over 10 µm
+     - ``sg13g2_moslv_parm.lib``, L
+   * - ``Mos``
+     - finger width
+     - under 0.3 µm
+     - Cnt.a + 2 Cnt.c
+   * - ``Mos``
+     - finger width
+     - over 10 µm
+     - ``sg13g2_moslv_parm.lib``, W
+   * - ``Series``
+     - unit
+     - it is not a single-finger ``Mos``
+     - structure
+   * - ``Series``
+     - count
+     - under 2
+     - structure
+   * - ``Mirror``
+     - unit
+     - it has an odd number of fingers, so it ends on a drain
+     - structure
+   * - ``Mirror``, ``Pair``
+     - ratio, dummies
+     - not a whole number, or under 1
+     - structure
+   * - ``Pair``
+     - pattern
+     - it is neither ``ABBA`` nor ``ABBA/BAAB``
+     - structure
+   * - ``Cascode``
+     - lower and upper device
+     - they come from two kits or have two polarities
+     - structure
+   * - ``GuardRing``
+     - kind
+     - it is neither ``substrate`` nor ``nwell``
+     - structure
+   * - ``GuardRing``
+     - width
+     - under 0.3 µm
+     - Cnt.a + 2 Cnt.c
+   * - ``GuardRing``
+     - width
+     - an odd number of grid steps, which puts the contacts off the grid
+     - grid
+   * - ``GuardRing``
+     - box
+     - it is not four lengths, or it is empty
+     - structure
+   * - ``GuardedMos``, ``Guarded``
+     - clearance
+     - zero or negative
+     - structure
+   * - ``MimArray``
+     - unit side
+     - under 1.14 µm
+     - Mim.a
+   * - ``MimArray``
+     - unit side
+     - under 2.4 µm, where the TopMetal1 plate over the Vmim cuts is narrower than 1.64 µm
+     - TM1.a
+   * - ``MimArray``
+     - unit side
+     - over 75 µm, an area over 5625 µm² for one device
+     - Mim.g
+   * - ``MimArray``
+     - groups
+     - not (name, count) pairs, none at all, a name that is not a lower-case word or is ``dummy``, a count that is not a whole number of at least 1, or a repeated name
+     - structure
+   * - ``MimArray``
+     - inward
+     - it does not name each group exactly once
+     - structure
+   * - ``Resistor``
+     - width
+     - under 0.5 µm
+     - Rhi.a
+   * - ``Resistor``
+     - segment length
+     - under 0.5 µm
+     - Rhi.f
+   * - ``Resistor``
+     - segments
+     - not a whole number, or under 1
+     - structure
 
 Test cells
 ----------
@@ -176,11 +324,17 @@ Test cells
    * - ``mim_cf8_cinj1``
      - 5 × 5 ``cap_cmim`` units of 6.4 µm: ``cf`` 8, ``cinj`` 1, 16 dummies
      - 2311.2 µm²
+   * - ``mim_u5p215_cf2_cinj3_ctest5``
+     - 7 × 4 ``cap_cmim`` units of 5.215 µm: ``cf`` 2, ``cinj`` 3, ``ctest`` 5, 18 dummies
+     - 2161.4 µm²
+   * - ``mim_u4p045_cf7_cinj6``
+     - 15 × 3 ``cap_cmim`` units of 4.045 µm: ``cf`` 7, ``cinj`` 6, 32 dummies
+     - 2335.8 µm²
    * - ``rhigh_w0p5_l5_s4``
      - ``rhigh``, 4 segments of 0.5 × 5 µm
      - 36.0 µm²
 
-The areas are signoff's figures. Every cell passes drc, lvs, pex, lef and rebuilt in ``signoff run signoff/primitives-sg13g2.toml``.
+The areas are signoff's figures. Those of the two arrays of 5.215 µm and 4.045 µm units come from ``signoff run signoff/primitives-sg13g2.toml`` on the change that added them, applied to commit e775a44. Their unit sides are odd numbers of grid steps, so sign-off's off-grid rules cover the half-step centre of the unit. Every cell passes drc, lvs, pex, lef and rebuilt in ``signoff run signoff/primitives-sg13g2.toml``.
 
 Once, outside CI, the generators were run at other sizes on commit 9afbcf6: a 1:3 mirror of 2-finger units, an ABBA pair of 1-finger units, an ABBA/BAAB pair of 3-finger units, a shared cascode of 3 fingers over a 0.13 µm upper device and a side-by-side cascode, each in both polarities at W/L of 0.3/0.13 µm, 0.5/0.3 µm, 1/0.5 µm and 4/2 µm (40 cells). ``signoff run --only drc,lvs`` on a configuration of those cells, kept outside the repository, passed drc and lvs on all 40, and ``python -m wheelwright_cells.checks`` passed all 48 dummy and centroid checks of the mirrors and pairs among them.
 

@@ -20,7 +20,7 @@ Vhout cout 0 dc 0 ac 1
 
 * S, the servo's capacitor, starts at its settled level as a first guess. Without it the operating point
 * with 10 nA fails to converge on the extracted block at ff, and ngspice stops with the servo unsettled.
-.nodeset v(xdut.s)=0.2
+.nodeset v(xdut.s)=0.3
 
 .control
 * PASS WITH 10 nA INTO IN

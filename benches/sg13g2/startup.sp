@@ -67,10 +67,12 @@ let servo_tau_us_leak = 1e6/(2*pi*f_servo)
 print servo_tau_us_leak
 alter @ileak[acmag] = 0
 
-* ramp from rest with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off
+* ramp from rest with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off.
+* Steps of at most 100 ns, because the folding node falls by 0.9 V within 0.1 us once IN reaches its
+* level, and at 300 ns ngspice stopped there on a timestep too small at ff.
 let t_end = 1e-6 + 10*servo_tau_us_leak*1e-6
 set t_endv = "$&t_end"
-tran 10n $t_endv 0 300n uic
+tran 10n $t_endv 0 100n uic
 meas tran out_end_leak find v(out) at=$t_endv
 meas tran ibias_end_leak find v(ibias) at=$t_endv
 meas tran irst_end_leak find v(irst) at=$t_endv

@@ -6,6 +6,7 @@ from wheelwright_cells.primitives.mirror import Mirror
 from wheelwright_cells.primitives.mos import Mos
 from wheelwright_cells.primitives.pair import Pair
 from wheelwright_cells.primitives.resistor import Resistor
+from wheelwright_cells.primitives.series import Series
 from wheelwright_cells.units import um
 
 
@@ -34,11 +35,19 @@ def primitives_sg13g2():
         Guarded("pmos_cascode_f2", Cascode(Mos(kit, "p", 2 * um, 1 * um, 2), Mos(kit, "p", 2 * um, 1 * um, 2))),
         Guarded("pmos_cascode_w4_w2", Cascode(Mos(kit, "p", 4 * um, 1 * um, 2), Mos(kit, "p", 2 * um, 1 * um, 2))),
 
+        # series stacks of in-range devices, as the CSA's servo draws them
+        Guarded("nmos_series4_w0p3_l10", Series(Mos(kit, "n", 0.3 * um, 10 * um, 1), 4)),
+        Guarded("pmos_series4_w0p3_l10", Series(Mos(kit, "p", 0.3 * um, 10 * um, 1), 4)),
+
         # rhigh resistor
         Guarded("rhigh_w0p5_l5_s4", Resistor(kit, 0.5 * um, 5 * um, 4)),
 
         # unit-cap array for C_F and C_inj
         Bare("mim_cf8_cinj1", MimArray(kit, 6.4 * um, (("cf", 8), ("cinj", 1)))),
+
+        # unit sides of an odd number of grid steps
+        Bare("mim_u5p215_cf2_cinj3_ctest5", MimArray(kit, 5.215 * um, (("cf", 2), ("cinj", 3), ("ctest", 5)))),
+        Bare("mim_u4p045_cf7_cinj6", MimArray(kit, 4.045 * um, (("cf", 7), ("cinj", 6)))),
     ]
 
 

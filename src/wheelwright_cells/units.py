@@ -1,4 +1,5 @@
 import math
+import numbers
 
 import pint
 
@@ -19,6 +20,9 @@ def length_nm(value, what="length"):
         raise UnitError(f"{what} must be a length with a unit, such as 0.5*um, not {value!r}")
     if not value.check("[length]"):
         raise UnitError(f"{what} must be a length, not {value.units}")
+    magnitude = value.magnitude
+    if not isinstance(magnitude, numbers.Real):
+        raise UnitError(f"{what} must be one real number with a length unit, not {value}")
     exact = value.to(nm).magnitude
     if not math.isfinite(exact):
         raise UnitError(f"{what} {value} is not a finite length")

@@ -6,6 +6,7 @@ from wheelwright_cells.blocks.csa import PORTS, Csa, Device, csa_sg13g2
 from wheelwright_cells.netlist import subckt_ports
 from wheelwright_cells.primitives import RuleError
 from wheelwright_cells.primitives.mos import Mos
+from wheelwright_cells.primitives.series import Series
 from wheelwright_cells.units import um, ureg
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rhigh"}
@@ -88,10 +89,24 @@ def test_irst_must_be_a_current():
 
 
 # MODEL RANGE
-@pytest.mark.xfail(strict=True, reason="misses:csa-servo-length; the servo's 0.3/40 um devices are four times "
-                                       "longer than the models' range")
 def test_every_length_within_the_model_range():
     block = csa_sg13g2()
     longest = block.kit.model_range("mos_length")
     over = [d.role for d in block.devices if d.mos.length_nm > longest.max_nm]
     assert over == [], f"over {longest.max_nm} nm ({longest.source}): {', '.join(over)}"
+
+
+def test_every_netlist_length_within_the_model_range():
+    longest = csa_sg13g2().kit.model_range("mos_length").max_nm / 1000
+    lengths = [float(re.search(r"\bl=([0-9.]+)u", line).group(1))
+               for line in device_lines(csa_sg13g2().spice()) if "sg13_lv_" in line]
+    assert lengths and max(lengths) <= longest
+
+
+def test_servo_devices_are_stacks_as_long_as_before():
+    # Each of these stood as one 0.3/40 um device; as four 0.3/10 um in series the models hold.
+    block = csa_sg13g2()
+    for role in ("ST", "SK", *(f"SL{side}{k}" for side in "AB" for k in range(1, 5))):
+        device = block.device(role).mos
+        assert isinstance(device, Series) and device.count == 4, role
+        assert (device.width_nm, device.total_length_nm) == (300, 40000), role

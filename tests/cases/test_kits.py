@@ -20,6 +20,7 @@ def test_sg13g2_record(kit):
     assert kit.layer("Metal1.text") == (8, 25)
     assert kit.rule("Gat.a1") == 130
     assert kit.area_rule("M1.d") == 90000
+    assert kit.area_rule("Mim.g") == 75000 * 75000
     assert kit.grid_nm == 5
 
 

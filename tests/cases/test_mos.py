@@ -2,7 +2,10 @@ import pytest
 
 from wheelwright_cells.kits import KitError
 from wheelwright_cells.primitives import RuleError
+from wheelwright_cells.primitives.cascode import Cascode
+from wheelwright_cells.primitives.mirror import Mirror
 from wheelwright_cells.primitives.mos import Mos
+from wheelwright_cells.primitives.pair import Pair
 from wheelwright_cells.units import nm, um
 
 
@@ -31,6 +34,13 @@ def test_width_model_range(kit, polarity):
     make(kit, polarity=polarity, width=10 * um)
     with pytest.raises(RuleError, match=r"sg13g2_moslv_parm\.lib W"):
         make(kit, polarity=polarity, width=10005 * nm)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_length_model_range(kit, polarity):
+    make(kit, polarity=polarity, length=10 * um)
+    with pytest.raises(RuleError, match=r"sg13g2_moslv_parm\.lib L.*Series"):
+        make(kit, polarity=polarity, length=10005 * nm)
 
 
 def test_metre_wide_finger(kit):
@@ -96,3 +106,26 @@ def test_gate_side(kit):
     assert left.width() == right.width()
     with pytest.raises(RuleError, match="gate side"):
         make(kit, gate_side="top")
+
+
+# MODEL RANGE THROUGH THE PRIMITIVES BUILT ON A UNIT
+def mirror(unit):
+    return Mirror(unit, 2)
+
+
+def pair(unit):
+    return Pair(unit, "ABBA")
+
+
+def cascode(unit):
+    return Cascode(unit, unit)
+
+
+@pytest.mark.parametrize("build", [mirror, pair, cascode])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("inside, outside", [(10000, 10005), (130, 125)])
+def test_range_holds_for_primitives_on_a_unit(kit, build, polarity, inside, outside):
+    core = build(make(kit, polarity=polarity, width=2 * um, length=inside * nm, fingers=2))
+    assert all(f"l={inside / 1000:g}u" in line for line in core.spice_lines() if "sg13_lv_" in line)
+    with pytest.raises(RuleError, match=r"sg13g2_moslv_parm\.lib L|Gat\.a[12]"):
+        build(make(kit, polarity=polarity, width=2 * um, length=outside * nm, fingers=2))

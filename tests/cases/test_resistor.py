@@ -1,4 +1,5 @@
 import klayout.db as kdb
+import numpy
 import pytest
 
 from ngspice_run import read_figures, simulate
@@ -87,6 +88,12 @@ def test_segments(kit):
 def test_width_needs_a_unit(kit):
     with pytest.raises(RuleError, match="unit"):
         make(kit, width=0.5)
+
+
+@pytest.mark.parametrize("length", [(5 + 0.5j) * um, numpy.array([5.0, 2.0]) * um])
+def test_length_is_one_real_length(kit, length):
+    with pytest.raises(RuleError, match="segment length must be one real number"):
+        make(kit, length=length)
 
 
 def test_needs_a_kit():

@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from wheelwright_cells.primitives import RuleError
@@ -38,6 +39,32 @@ def test_unknown_kind(kit):
 def test_empty_box(kit):
     with pytest.raises(RuleError, match="empty"):
         ring(kit, enclosed=(0 * um, 0 * um, 0 * um, 3 * um))
+
+
+def test_box_corner_off_grid(kit):
+    ring(kit, enclosed=(5 * nm, 0 * um, 5 * um, 3005 * nm))
+    for corner in range(4):
+        enclosed = list(BOX)
+        enclosed[corner] += 2 * nm
+        with pytest.raises(RuleError, match="grid"):
+            ring(kit, enclosed=tuple(enclosed))
+
+
+@pytest.mark.parametrize("corner", [(5 + 1j) * um, numpy.array([5.0, 6.0]) * um, float("nan") * um, 5.0])
+def test_box_corner_garbled(kit, corner):
+    with pytest.raises(RuleError, match="ring box corner"):
+        ring(kit, enclosed=(0 * um, 0 * um, corner, 3 * um))
+
+
+@pytest.mark.parametrize("enclosed", [None, (0 * um, 0 * um, 5 * um), BOX + (1 * um,)])
+def test_box_not_four_lengths(kit, enclosed):
+    with pytest.raises(RuleError, match="not four lengths"):
+        ring(kit, enclosed=enclosed)
+
+
+def test_width_complex(kit):
+    with pytest.raises(RuleError, match="ring width"):
+        ring(kit, width=(0.4 + 0.1j) * um)
 
 
 def test_hole_holds_the_box(kit):

@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from wheelwright_cells.units import UnitError, length_nm, nm, spice_um, um, ureg
@@ -35,3 +36,14 @@ def test_spice_lengths():
 def test_length_not_finite_fails(value):
     with pytest.raises(UnitError, match="not a finite length"):
         length_nm(value * um)
+
+
+@pytest.mark.parametrize("value", [(1 + 2j) * um, (1 + 0j) * um, numpy.array([1.0, 2.0]) * um, numpy.array([1.0]) * um])
+def test_length_not_one_real_number_fails(value):
+    with pytest.raises(UnitError, match="gate length must be one real number"):
+        length_nm(value, "gate length")
+
+
+def test_numpy_scalar_is_a_length():
+    assert length_nm(numpy.float64(0.5) * um) == 500
+    assert length_nm(numpy.int64(130) * nm) == 130

@@ -7,7 +7,8 @@ from wheelwright_cells.primitives import RuleError
 from wheelwright_cells.primitives.mim import MimArray
 from wheelwright_cells.primitives.mos import Mos
 from wheelwright_cells.primitives.resistor import Resistor
-from wheelwright_cells.units import Quantity, length_nm, spice_um, um, ureg
+from wheelwright_cells.primitives.series import Series
+from wheelwright_cells.units import Quantity, um, ureg
 
 PORTS = ("VDD", "VSS", "IN", "OUT", "INJ", "IBIAS", "IRST")
 IBIAS = 10 * ureg.microampere
@@ -22,7 +23,7 @@ STACKS = {"LA": 4, "LB": 4}
 @dataclass(frozen=True)
 class Device:
     role: str          # instance name in the schematic
-    mos: Mos
+    mos: object        # a Mos, or a Series for a device longer than the models allow
     drain: str
     gate: str
     source: str
@@ -71,8 +72,8 @@ class Csa:
             raise RuleError(f"device names repeat: {roles}")
         nets = set(PORTS) | {"X", "GC", "Y", "BN", "BNF", "BP2", "R", "W", "S", "ST", "SA", "TD"} | set(self.stack_nets)
         for device in self.devices:
-            if not isinstance(device.mos, Mos):
-                raise RuleError(f"{device.role} is not a Mos")
+            if not isinstance(device.mos, (Mos, Series)):
+                raise RuleError(f"{device.role} is not a Mos or a Series")
             for terminal in (device.drain, device.gate, device.source):
                 if terminal not in nets:
                     raise RuleError(f"{device.role} names an unknown net {terminal}")
@@ -97,7 +98,7 @@ class Csa:
     def spice_lines(self):
         lines = ["* IRST nominal " + f"{self.irst.to('nA').magnitude:g}n"]
         for device in self.devices:
-            lines.append(device.mos.device_line(device.role, device.drain, device.gate, device.source, device.well))
+            lines += device.mos.device_lines(device.role, device.drain, device.gate, device.source, device.well)
         # bias filter of the sink, segments in series from BN to BNF; its capacitor is group cbn
         lines += self.bias_filter.spice_lines(name="RBN", a="BN", b="BNF", inner="BNR")
 
@@ -149,6 +150,9 @@ def csa_sg13g2():
     def mos(polarity, width, length, fingers):
         return Mos(kit, polarity, width * um, length * um, fingers)
 
+    def series(polarity, width, length, count):
+        return Series(mos(polarity, width, length, 1), count)
+
     devices = (
         # input and folding node
         Device("MIN", mos("p", 10, 0.5, 20), "X", "IN", "VDD"),
@@ -186,14 +190,14 @@ def csa_sg13g2():
         # leakage servo: PMOS pair at about 0.1 nA, its tail mirrored from BN through TD, NMOS stack loads
         Device("TN", mos("n", 0.3, 10, 1), "TD", "BN", "VSS"),
         Device("TD", mos("p", 10, 1, 1), "TD", "TD", "VDD"),
-        Device("ST", mos("p", 0.3, 40, 1), "ST", "TD", "VDD"),
+        Device("ST", series("p", 0.3, 10, 4), "ST", "TD", "VDD"),
         Device("SA", mos("p", 2, 2, 1), "SA", "IN", "ST"),
         Device("SB", mos("p", 2, 2, 1), "S", "OUT", "ST"),
-        *stack("SLA", "LA", mos("n", 0.3, 40, 1), "SA", "VSS", "SA"),
-        *stack("SLB", "LB", mos("n", 0.3, 40, 1), "S", "VSS", "SA"),
+        *stack("SLA", "LA", series("n", 0.3, 10, 4), "SA", "VSS", "SA"),
+        *stack("SLB", "LB", series("n", 0.3, 10, 4), "S", "VSS", "SA"),
 
         # the leakage sink from IN, and the acquisition device that charges C_s while OUT is at its rail
-        Device("SK", mos("n", 0.3, 40, 1), "IN", "S", "VSS"),
+        Device("SK", series("n", 0.3, 10, 4), "IN", "S", "VSS"),
         Device("SX", mos("p", 0.3, 5, 1), "S", "OUT", "IN"),
     )
     # 196 units fill a 14 x 14 core; cbn takes the area of the 50 um square that it replaces, less 3 %.

@@ -22,8 +22,8 @@ UNIT_EDGE = 40e-18
 # devices that are not meant to be saturated: the reset in triode, and the power-on bypass, whose switch
 # and drain sit at zero V_DS and whose capacitor is a MOS with its channel on one node
 TRIODE = {"RST", "SU", "WD", "CW"}
-# The leakage servo runs at about 0.1 nA in weak inversion. Its load stacks are one long device each, drawn
-# as four in series, so no member is saturated alone; the diode side sits at V_DS = V_GS. TD is a diode at
+# The leakage servo runs at about 0.1 nA in weak inversion. Each load is sixteen 0.3/10 um devices in series,
+# four to a Series, so no member is saturated alone; the diode side sits at V_DS = V_GS. TD is a diode at
 # 50 nA, SX the acquisition device, off while the servo is in its range. None is judged by the margin.
 TRIODE |= {f"SL{side}{k}" for side in "AB" for k in range(1, 5)} | {"TD", "SX"}
 SERVO_SATURATED = ("ST", "SA", "SB", "SK")
@@ -135,9 +135,9 @@ def deck(block_netlist, condition, holding_in):
     csa = csa_sg13g2()
     saves, prints = [], []
     for device in csa.devices:
-        model = f"nsg13_lv_{device.mos.polarity}mos"
-        for quantity in ("ids", "gm", "gds", "vds", "vdss"):
-            prints.append(f"print @n.xdut.x{device.role.lower()}.{model}[{quantity}]")
+        for key in member_keys(device):
+            for quantity in ("ids", "gm", "gds", "vds", "vdss"):
+                prints.append(f"print {key}[{quantity}]")
     source = "Vhold in 0 {level}\n".format(level=START_LEVEL) if holding_in else f"Cdet in 0 {C_DET}\n"
     return f"""* csa operating point, {condition.label}{' with IN held low' if holding_in else ''}
 {models}
@@ -175,15 +175,21 @@ def parse(log):
 def device_points(values):
     points = {}
     for device in csa_sg13g2().devices:
-        model = f"nsg13_lv_{device.mos.polarity}mos"
-        key = f"@n.xdut.x{device.role.lower()}.{model}"
         try:
-            raw = {q: values[f"{key}[{q}]"] for q in ("ids", "gm", "gds", "vds", "vdss")}
+            raw = [{q: values[f"{key}[{q}]"] for q in ("ids", "gm", "gds", "vds", "vdss")} for key in member_keys(device)]
         except KeyError as missing:
             raise SizingError(f"the operating point lacks {missing}") from None
-        points[device.role] = {"id": abs(raw["ids"]), "gm": raw["gm"], "gds": raw["gds"],
-                               "vds": abs(raw["vds"]), "vdsat": abs(raw["vdss"])}
+        # A series stack counts as the one long device it stands for: its whole V_DS against the V_DS,sat
+        # of the member at its drain, which is the one that saturates.
+        top = raw[0]
+        points[device.role] = {"id": abs(top["ids"]), "gm": top["gm"], "gds": top["gds"],
+                               "vds": sum(abs(r["vds"]) for r in raw), "vdsat": abs(top["vdss"])}
     return points
+
+
+def member_keys(device):
+    model = f"nsg13_lv_{device.mos.polarity}mos"
+    return [f"@n.xdut.x{member.lower()}.{model}" for member in device.mos.members(device.role)]
 
 
 # REPORT

@@ -2,13 +2,22 @@ from dataclasses import dataclass
 
 from wheelwright_cells.layout import Sketch, box
 from wheelwright_cells.netlist import subckt
-from wheelwright_cells.primitives import RuleError
+from wheelwright_cells.primitives import RuleError, on_grid
 from wheelwright_cells.primitives.mos import Mos
 from wheelwright_cells.primitives.ring import GuardRing
 from wheelwright_cells.units import length_nm, nm, um
 
 CONDUCTORS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 RING_OF = {"n": ("substrate", "VSS"), "p": ("nwell", "VDD")}
+
+
+def clear_of(name, kit, clearance):
+    try:
+        gap = on_grid(kit, "clearance", clearance)
+    except RuleError as error:
+        raise RuleError(f"{name}: {error}") from None
+    if gap <= 0:
+        raise RuleError(f"{name}: clearance must be positive")
 
 
 def ring_around(kit, polarity, sketch, ring_width, clearance):
@@ -53,8 +62,7 @@ class GuardedMos:
     def __post_init__(self):
         if not isinstance(self.device, Mos):
             raise RuleError(f"{self.name}: GuardedMos holds a Mos, not {self.device!r}")
-        if length_nm(self.clearance, "clearance") <= 0:
-            raise RuleError(f"{self.name}: clearance must be positive")
+        clear_of(self.name, self.kit, self.clearance)
 
     @property
     def kit(self):
@@ -95,10 +103,9 @@ class Guarded:
     clearance: object = 0.5 * um
 
     def __post_init__(self):
-        if not hasattr(self.core, "draw") or not hasattr(self.core, "spice_lines"):
+        if not all(hasattr(self.core, attribute) for attribute in ("kit", "draw", "spice_lines")):
             raise RuleError(f"{self.name}: Guarded holds a Mirror, Pair or Cascode, not {self.core!r}")
-        if length_nm(self.clearance, "clearance") <= 0:
-            raise RuleError(f"{self.name}: clearance must be positive")
+        clear_of(self.name, self.kit, self.clearance)
 
     @property
     def kit(self):

@@ -70,6 +70,9 @@ class MimArray:
         side = on_grid(self.kit, "unit side", self.unit)
         if side < self.kit.rule("Mim.a"):
             raise RuleError(f"unit side {self.unit} is under {self.kit.rule('Mim.a')} nm (Mim.a)")
+        largest = self.kit.area_rule("Mim.g")
+        if side * side > largest:
+            raise RuleError(f"unit side {self.unit} gives a MIM over {largest / 1e6:g} um2 (Mim.g)")
         if self.plate[1] - self.plate[0] < self.kit.rule("TM1.a"):
             raise RuleError(f"unit side {self.unit} leaves its TopMetal1 plate under {self.kit.rule('TM1.a')} nm (TM1.a)")
 
@@ -273,15 +276,18 @@ class MimArray:
                 sketch.pin(net, pad)
 
         # DUMMY RING ON THE RAIL
+        # A side of an odd number of grid steps puts the unit's centre half a step off the grid,
+        # so the ring strips and the rail stack take the grid point just below the centre.
+        middle = side // (2 * kit.grid_nm) * kit.grid_nm
         for (r, c), group in self.grid.items():
             if group != DUMMY:
                 continue
             x, y = c * across, r * along
             if (r, c + 1) in self.grid and self.grid[(r, c + 1)] == DUMMY and r in (0, rows - 1):
-                sketch.add("Metal5", box(x + side + margin - 10, y + side // 2 - STRIP // 2, x + across - margin + 10, y + side // 2 + STRIP // 2))
+                sketch.add("Metal5", box(x + side + margin - 10, y + middle - STRIP // 2, x + across - margin + 10, y + middle + STRIP // 2))
             if (r + 1, c) in self.grid and self.grid[(r + 1, c)] == DUMMY and c in (0, columns - 1):
-                sketch.add("Metal5", box(x + side // 2 - STRIP // 2, y + side + margin - 10, x + side // 2 + STRIP // 2, y + along - margin + 10))
-        rail = stack(kit, sketch, "Metal1", "Metal5", side // 2, side // 2)
+                sketch.add("Metal5", box(x + middle - STRIP // 2, y + side + margin - 10, x + middle + STRIP // 2, y + along - margin + 10))
+        rail = stack(kit, sketch, "Metal1", "Metal5", middle, middle)
         sketch.pin(self.rail, rail)
 
         groups = {name: {"top": self.nets(name)[0], "bottom": self.nets(name)[1]} for name, _ in self.groups}

@@ -60,12 +60,11 @@ class Mos:
                 f"finger width {self.width} is under {least_width} nm, "
                 "the least that holds a contact (Cnt.a + 2 Cnt.c)"
             )
-        widest = self.kit.model_range("mos_width")
-        if self.width_nm > widest.max_nm:
-            raise RuleError(
-                f"finger width {self.width} is over {widest.max_nm} nm, "
-                f"the widest finger the models cover ({widest.source})"
-            )
+        for what, value, bound in (("finger width", self.width, "mos_width"), ("length", self.length, "mos_length")):
+            top = self.kit.model_range(bound)
+            if length_nm(value) > top.max_nm:
+                hint = "; draw a longer device as a Series of in-range devices" if bound == "mos_length" else ""
+                raise RuleError(f"{what} {value} is over {top.max_nm} nm, the most the models cover ({top.source}){hint}")
 
     # SIZES
     @property
@@ -146,67 +145,84 @@ class Mos:
             f"ad={ad:.6g}p as={as_:.6g}p pd={pd:.6g}u ps={ps:.6g}u"
         )
 
+    def device_lines(self, name, drain, gate, source, body):
+        return [self.device_line(name, drain, gate, source, body)]
+
+    def members(self, name):
+        """Instance names, without the X, that one device of this size takes in a netlist."""
+        return [name]
+
     # LAYOUT
     def draw(self):
         """Sketch with the active's lower-left corner at the origin; pins S, D and G."""
-        rule = self.kit.rule
-        sketch = Sketch()
-        width, length = self.width_nm, self.length_nm
-        cut = rule("Cnt.a")
-        endcap = rule("M1.c1")
-        rows = self.contact_rows()
-        stack_bottom, stack_top = rows[0], rows[-1] + cut
+        return draw_row(self, self.columns, [self.gate_x(index) for index in range(self.fingers)])
 
-        sketch.add("Activ", box(0, 0, self.active_width, width))
 
-        # gates and poly strap
-        strap_bottom = width + rule("Gat.c")
-        strap_top = strap_bottom + cut + 2 * rule("Cnt.d")
-        for index in range(self.fingers):
-            x = self.gate_x(index)
-            sketch.add("GatPoly", box(x, -rule("Gat.c"), x + length, strap_top))
-        sketch.add("GatPoly", box(0, strap_bottom, self.gate_x(self.fingers - 1) + length, strap_top))
+def draw_row(device, columns, gates):
+    """One row of gates at x positions `gates` over the diffusion `columns`; pins S, D and G.
 
-        # gate contact over the first column, whose strap runs downwards
-        first = self.columns[0]
-        gate_cut = box(first.contact_x, strap_bottom + rule("Cnt.d"), first.contact_x + cut, strap_top - rule("Cnt.d"))
-        sketch.add("Cont", gate_cut)
-        pad_side = max(cut + 2 * rule("M1.c1"), self.kit.snap_up(math.isqrt(self.kit.area_rule("M1.d") - 1) + 1))
-        grow = self.kit.snap_up((pad_side - cut) // 2)
-        pad = gate_cut.enlarged(grow, grow)
-        sketch.add("Metal1", pad)
-        sketch.pin("G", pad)
+    A column of net X is a middle node of a series stack: bare diffusion with no contact or stripe.
+    """
+    kit, rule = device.kit, device.kit.rule
+    sketch = Sketch()
+    width, length = device.width_nm, device.length_nm
+    active_width = columns[-1].right
+    cut = rule("Cnt.a")
+    endcap = rule("M1.c1")
+    rows = device.contact_rows()
+    stack_bottom, stack_top = rows[0], rows[-1] + cut
 
-        # source and drain columns
-        stripe_bottom = stack_bottom - endcap
-        source_top = stripe_bottom - rule("M1.e")
-        drain_bottom = max(strap_top, pad.top) + rule("M1.e")
-        spans = {"S": [], "D": []}
-        for column in self.columns:
-            x = column.contact_x
-            for y in rows:
-                sketch.add("Cont", box(x, y, x + cut, y + cut))
-            if column.net == "S":
-                sketch.add("Metal1", box(x, source_top - BAR, x + cut, stack_top + endcap))
-            else:
-                sketch.add("Metal1", box(x, stripe_bottom, x + cut, drain_bottom + BAR))
-            spans[column.net] += [x, x + cut]
-        source_bar = box(min(spans["S"]), source_top - BAR, max(spans["S"]), source_top)
-        drain_bar = box(min(spans["D"]), drain_bottom, max(spans["D"]), drain_bottom + BAR)
-        sketch.add("Metal1", source_bar)
-        sketch.add("Metal1", drain_bar)
-        sketch.pin("S", source_bar)
-        sketch.pin("D", drain_bar)
+    sketch.add("Activ", box(0, 0, active_width, width))
 
-        # implant and well
-        if self.polarity == "p":
-            active = box(0, 0, self.active_width, width)
-            sketch.add("pSD", active.enlarged(rule("pSD.i"), rule("pSD.i")))
-            sketch.add("NWell", active.enlarged(rule("NW.c"), rule("NW.c")))
+    # gates and poly strap
+    strap_bottom = width + rule("Gat.c")
+    strap_top = strap_bottom + cut + 2 * rule("Cnt.d")
+    for x in gates:
+        sketch.add("GatPoly", box(x, -rule("Gat.c"), x + length, strap_top))
+    sketch.add("GatPoly", box(0, strap_bottom, gates[-1] + length, strap_top))
 
-        if self.gate_side == "right":
-            sketch = _mirrored(sketch, self.active_width)
-        return sketch
+    # gate contact over the first column, whose strap runs downwards
+    first = columns[0]
+    gate_cut = box(first.contact_x, strap_bottom + rule("Cnt.d"), first.contact_x + cut, strap_top - rule("Cnt.d"))
+    sketch.add("Cont", gate_cut)
+    pad_side = max(cut + 2 * rule("M1.c1"), kit.snap_up(math.isqrt(kit.area_rule("M1.d") - 1) + 1))
+    grow = kit.snap_up((pad_side - cut) // 2)
+    pad = gate_cut.enlarged(grow, grow)
+    sketch.add("Metal1", pad)
+    sketch.pin("G", pad)
+
+    # source and drain columns
+    stripe_bottom = stack_bottom - endcap
+    source_top = stripe_bottom - rule("M1.e")
+    drain_bottom = max(strap_top, pad.top) + rule("M1.e")
+    spans = {"S": [], "D": []}
+    for column in columns:
+        if column.net not in spans:
+            continue
+        x = column.contact_x
+        for y in rows:
+            sketch.add("Cont", box(x, y, x + cut, y + cut))
+        if column.net == "S":
+            sketch.add("Metal1", box(x, source_top - BAR, x + cut, stack_top + endcap))
+        else:
+            sketch.add("Metal1", box(x, stripe_bottom, x + cut, drain_bottom + BAR))
+        spans[column.net] += [x, x + cut]
+    source_bar = box(min(spans["S"]), source_top - BAR, max(spans["S"]), source_top)
+    drain_bar = box(min(spans["D"]), drain_bottom, max(spans["D"]), drain_bottom + BAR)
+    sketch.add("Metal1", source_bar)
+    sketch.add("Metal1", drain_bar)
+    sketch.pin("S", source_bar)
+    sketch.pin("D", drain_bar)
+
+    # implant and well
+    if device.polarity == "p":
+        active = box(0, 0, active_width, width)
+        sketch.add("pSD", active.enlarged(rule("pSD.i"), rule("pSD.i")))
+        sketch.add("NWell", active.enlarged(rule("NW.c"), rule("NW.c")))
+
+    if device.gate_side == "right":
+        sketch = _mirrored(sketch, active_width)
+    return sketch
 
 
 def _mirrored(sketch, width):

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from wheelwright_cells.kits import Kit, KitError
 from wheelwright_cells.layout import Sketch, box
-from wheelwright_cells.primitives import RuleError
-from wheelwright_cells.units import UnitError, length_nm
+from wheelwright_cells.primitives import RuleError, on_grid
+from wheelwright_cells.units import length_nm
 
 KINDS = ("substrate", "nwell")
 
@@ -42,13 +42,14 @@ class GuardRing:
             raise RuleError(f"unknown ring kind {self.kind!r}; a GuardRing is 'substrate' or 'nwell'")
         if not self.net:
             raise RuleError("a GuardRing needs a net")
+        width = on_grid(self.kit, "ring width", self.width)
         try:
-            width = length_nm(self.width, "ring width")
-            x0, y0, x1, y1 = (length_nm(v, "ring box") for v in self.enclosed)
-        except UnitError as error:
-            raise RuleError(str(error)) from None
-        except (TypeError, ValueError):
+            corners = tuple(self.enclosed)
+        except TypeError:
             raise RuleError(f"ring box {self.enclosed!r} is not four lengths") from None
+        if len(corners) != 4:
+            raise RuleError(f"ring box {self.enclosed!r} is not four lengths")
+        x0, y0, x1, y1 = (on_grid(self.kit, "ring box corner", v) for v in corners)
         if x1 <= x0 or y1 <= y0:
             raise RuleError(f"ring box {self.enclosed!r} is empty")
 
