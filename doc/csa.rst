@@ -94,74 +94,79 @@ The first extraction showed that OUT must stay away from BNF, the sink's filtere
 Results
 -------
 
-``signoff run signoff/csa-sg13g2.toml`` at commit b4e02f7 signs the layout off in DRC, LVS, extraction, LEF and the rebuilt views, and holds the extracted netlist to every row at tt, ss and ff and over 40 mismatch samples at 1.08 V at tt and at ss. Both faults, ``rgc_input_open`` and ``cf_short``, are caught. The table gives the worst value over the corners, or over the 80 samples for the low-voltage rows, from that run.
+``signoff run signoff/csa-sg13g2.toml`` at commit 4828522, with the servo's long devices as stacks of in-range devices, signs the layout off in DRC, LVS, extraction, LEF and the rebuilt views, and holds the extracted netlist to every row at tt, ss and ff and over 40 mismatch samples at 1.08 V at tt and at ss. Both faults, ``rgc_input_open`` and ``cf_short``, are caught. The table gives the worst value over the corners, or over the 80 samples for the low-voltage rows, from that run, beside the run of commit b4e02f7, whose servo had single 0.3/40 µm devices outside the models' length range.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - worst, extracted
+     - worst, extracted, 4828522
+     - worst, extracted, b4e02f7
    * - ``open_loop_gain``, with 10 nA
      - at least 66 dB
+     - 78.7 dB (ss), 78.3 dB
      - 79.2 dB (ss), 78.3 dB
    * - ``phase_margin``, with 10 nA
      - at least 50°
      - 83.9° (ss), 83.9°
+     - 83.9° (ss), 83.9°
    * - ``lv_open_loop_gain``, ``lv_phase_margin``
      - 66 dB, 50°
+     - 78.5 dB, 83.7°
      - 79.0 dB, 83.8°
    * - ``supply_current``
      - at most 350 µA
      - 271.0 µA (ff)
-   * - ``charge_gain``
+     - 271.0 µA (ff)
+   * - ``charge_gain``, with 10 nA
      - ±3 %
-     - −1.33 % (ff)
+     - −1.33 % (ff), −1.27 % (ff)
+     - −1.33 % (ff), −1.28 % (ff)
    * - ``lv_charge_gain``
      - ±3 %
+     - −0.98 %
      - −1.57 %
-   * - ``rise_time``
+   * - ``rise_time``, with 10 nA
      - at most 40 ns
-     - 16.9 ns (ss)
+     - 16.9 ns (ss), 16.9 ns (ss)
+     - 16.9 ns (ss), 16.9 ns (ss)
+   * - ``undershoot_leak``
+     - at most 5 %
+     - 3.13 % (ss)
+     - 4.68 % (ss)
+   * - ``servo_time_constant``
+     - at least 20
+     - 31.3 (ss)
+     - 24.6 (ss)
    * - ``enc``, with 10 nA
      - at most 900 e⁻
+     - 542 e⁻ (ss), 564 e⁻
      - 542 e⁻ (ss), 565 e⁻
    * - ``enc_model``, with 10 nA
      - 0.5 to 2
+     - 0.558 (ff), 0.646
      - 0.558 (ff), 0.644
    * - ``enc_rise_hand``
      - 0.7 to 1.3
+     - 0.880 (ff)
      - 0.898 (ss)
    * - ``startup``, with 10 nA
      - 1
      - 1, 1
+     - 1, 1
    * - ``linearity`` (stretch)
      - at most 1 %
+     - 0.016 % (ff)
      - 0.015 % (ss)
    * - ``enc_slope`` (stretch)
      - at most 122 e⁻/pF
      - 80 e⁻/pF (ss)
+     - 80 e⁻/pF (ss)
 
-The ``charge_leak`` rows come from ``signoff sim signoff/csa-sg13g2.toml charge_leak`` after that run, at the same corners. In the run itself they had no figure at ff, where the operating point with 10 nA did not converge on the extracted netlist. Gmin and source stepping failed, and ngspice's transient operating point stopped with the servo unsettled and 49 mV across the reset. The deck now sets S to 0.2 V as a first guess (``.nodeset``), and the operating point converges at every corner with 0.45 mV across the reset at ff, as on the schematic.
+The ``charge_leak`` figures of b4e02f7 come from ``signoff sim signoff/csa-sg13g2.toml charge_leak`` after that run, because in the run itself the operating point with 10 nA at ff fell back to ngspice's transient operating point. The deck has since set S as a first guess (``.nodeset``), now 0.3 V, and at 4828522 every ``charge_leak`` run converged directly. The stacks move the undershoot and the servo's time constant the right way, because the in-range NMOS stack carries less current at a given gate voltage than the extrapolated long device did.
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - worst, extracted
-   * - ``charge_gain_leak``
-     - ±3 %
-     - −1.28 % (ff)
-   * - ``rise_time_leak``
-     - at most 40 ns
-     - 16.9 ns (ss)
-   * - ``undershoot_leak``
-     - at most 5 %
-     - 4.68 % (ss)
-   * - ``servo_time_constant``
-     - at least 20
-     - 24.6 (ss)
+One charge run of 4828522 did not converge directly: at tt, 1.08 V, sample 20 gmin and source stepping failed, and ngspice's transient fallback left OUT 21 mV above IN with the servo unsettled. The row read −0.67 % there. A copy of that run with ``gminsteps=100`` stopped elsewhere and read +3.18 %, so the figure of that sample rests on where the fallback stops. It stands on ``signoff/pending`` as ``misses:csa-charge-transient-op`` until every operating point is reached by a sweep or a first guess (R18).
 
 The same run at tt against the schematic run of commit 32c91a6, the same circuit before its layout:
 
@@ -241,15 +246,15 @@ The sink SK runs from IN to VSS and is four 0.3/10 µm NMOS in series. Its gate 
 Every long servo device is a ``Series`` of in-range devices, because the models cover L up to 10 µm (``sg13g2_moslv_parm.lib``) and ``Mos`` refuses a longer one. Each stack is drawn as one row of gates whose middle nodes are bare diffusion at the poly space, so the floorplan is that of the single long devices it replaced. The extrapolated 0.3/40 µm device had carried 2.2 times the current of four 0.3/10 µm NMOS in series at V_GS of 0 V to 0.1 V at tt, 3.5 to 3.7 times at ss and −40 °C, and 1.3 to 1.6 times at ff and 85 °C, while the PMOS tail agreed within 10 % at tt. The stacks therefore move the NMOS loads and the sink, not G_m. S settles 50 mV to 80 mV higher with 10 nA (0.25 V to 0.28 V over the corners), so the charge bench's first guess for S went from 0.2 V to 0.3 V. With 0.2 V the operating point at ff fell back to ngspice's transient operating point and left the servo unsettled with 62 mV across the reset.
 
 - Why so little current: an lv NMOS of 0.3/10 µm carries 25 pA to 250 pA with its gate on its source, at 27 °C and 85 °C, so a mirror load at tens of pA has no room for its diode. The loads are long stacks so that their diode still has some 60 mV to 120 mV of V_GS.
-- Why C_s and not more current: the time constant scales as C_s over the tail current, and the corners move R_F and the tail together. At 10 nA the ratio of the servo's time constant to τ_F is 44 at tt, 27.8 at ss and 45 at ff, against at least 20.
+- Why C_s and not more current: the time constant scales as C_s over the tail current, and the corners move R_F and the tail together. At 10 nA the ratio of the servo's time constant to τ_F is 40.5 at tt, 31.3 at ss and 42.1 at ff on the extracted block at commit 4828522, against at least 20.
 - Why SX: while leakage holds the amplifier at its rail, the transconductor can only slew C_s at 0.1 nA, which takes tens of τ_s. SX, a PMOS from IN to S with its gate on OUT, conducts only while OUT lies a threshold below IN. It then charges C_s from IN, and the charge it takes is taken from the leakage. While the servo is in its range SX is off.
 - Power-up: C_s starts discharged, so the sink starts off, and in start-up without leakage IN lies below OUT, which holds S down.
 
-The transconductor's offset is systematic: the mirror's diode side has less V_DS than its output. The drop across the reset device at 10 nA is 2.9 mV at tt, 9.9 mV at ss and 0.4 mV at ff. With no leakage it is −1.9 mV at tt, and the sink carries 0.14 nA, of which 0.08 nA is M_in's own gate current into IN (``tests/cases/test_servo.py``).
+The transconductor's offset is systematic: the mirror's diode side has less V_DS than its output. The drop across the reset device at 10 nA is 2.7 mV at tt, 5.2 mV at ss and 0.6 mV at ff on the extracted block at commit 4828522. With no leakage the sink carries 0.12 nA and the reset 0.04 nA at tt on the schematic, which together carry M_in's own gate current into IN (``tests/cases/test_servo.py``).
 
 A fault of the benches showed up here. In the charge bench the copy that measures C_F holds IN and OUT at the operating point, so its own servo integrates that drop and rails. An operating point taken afterwards in the same run could land 10 mV to 40 mV off on OUT at ss. The bench now reads the circuit again (``reset``) after each C_F measurement.
 
-Figures with 10 nA into IN, from ``signoff sim signoff/csa-sg13g2.toml charge startup loop noise --schematic --samples 0`` on the tree of the commit that brought the servo (its subject begins "The CSA carries detector leakage"):
+Figures with 10 nA into IN, from ``signoff sim signoff/csa-sg13g2.toml charge startup loop noise --schematic --samples 0`` on the tree of the commit that brought the servo (its subject begins "The CSA carries detector leakage"), with its single 0.3/40 µm devices:
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +308,37 @@ Figures with 10 nA into IN, from ``signoff sim signoff/csa-sg13g2.toml charge st
 Second figures:
 
 - The undershoot against τ_F/τ_s from the same sweep, the hand value for a second pole far below the first: 2.3 %, 3.6 % and 2.2 % against 2.4 %, 3.8 % and 1.9 %.
-- The time constant at tt against C_s/(G_m gm_sink R_F), with C_s from the drawn units at 62.46 fF and the transconductances and R_F from the same operating point: within a factor of 1.5 (``tests/cases/test_servo.py``).
+- The time constant at tt against C_s/(G_m gm_sink R_F), with C_s from the drawn units at 62.46 fF and the transconductances and R_F from the same operating point, within a factor of 1.5. The ``servo`` bench (``benches/servo.py``) makes this comparison at tt, and the row ``servo_hand`` of ``signoff/csa-sg13g2.toml`` holds it. Because SK is a stack, gm_sink is solved from the gm, gds and gmb of its four members. The top member alone reads 1.43 times the stack's transconductance, and with it the hand value came out 1.53 times short on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt, 10 nA
+     - schematic
+     - extracted
+   * - C_s, 128 units
+     - 7.995 pF
+     - 7.995 pF
+   * - G_m (SB)
+     - 1.812 nS
+     - 1.813 nS
+   * - gm of the sink's stack, and of its top member
+     - 169.7 nS, 242.6 nS
+     - 169.6 nS, 242.5 nS
+   * - R_F
+     - 36.09 MΩ
+     - 36.05 MΩ
+   * - hand value
+     - 720.6 µs
+     - 721.2 µs
+   * - measured, band pass IN to OUT
+     - 768.9 µs
+     - 851.5 µs
+   * - ratio
+     - 1.07
+     - 1.18
+
+  The schematic column comes from the servo bench on ``cells/sg13g2/csa.spice`` at commit 4828522 (``tests/cases/test_servo.py``), the extracted one from ``signoff sim signoff/csa-sg13g2.toml servo --samples 0`` after the sign-off run of that commit. The stack's own transconductance is checked against a finite difference of its drain current on four 0.3/10 µm devices, within 2 % (``tests/cases/test_servo.py``). The extracted block's time constant is 11 % longer than the schematic's at the same hand value. Its wiring adds 601 fF to S, 7.5 % on top of C_s, and 152 fF to SA, the mirror's diode node. The schematic reads 823.7 µs with the first capacitor added, 802.6 µs with the second and 855.9 µs with both, against 851.5 µs extracted (the servo bench on copies of ``cells/sg13g2/csa.spice``). The hand value counts the drawn units only.
 - The ENC that 10 nA adds in ``.noise``, in quadrature, against 2q(I_L + ΔI_servo) through the shaper's parallel term: 0.90 to 0.91 of the hand value (row ``enc_rise_hand``).
 
 The loop bench with and without the servo agrees within 0.5 dB once both sit at one operating point. At tt the Tian probe reads 82.60 dB on the block and 80.98 dB on the same netlist with the servo's devices taken out, and Middlebrook (82.60 dB) and the open loop (82.66 dB) agree with the first. The 1.6 dB lies in the DC level of OUT, not in the servo's loop: taken out, the servo leaves M_in's gate current, about 80 pA, to the reset device, so OUT rests 2.5 mV below IN instead of 1.9 mV above it, and the PMOS load has little room (59 mV of margin on SRCP at tt). With a bench current of the sink's own DC current, 0.144 nA, drawn from IN of the netlist without the servo, OUT comes back to within 0.02 mV of the block's and the loop bench reads 82.44 dB, 0.16 dB from the block (``tests/cases/test_servo.py``). At the fast-hot crossing, where the load has 9 mV less room than R12 asks, the step is larger: 79.5 dB with the servo (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner ff --at temp=85 --at vdd=1.08``) against 74.1 dB before it. The gain's dependence on OUT's level is the load's, and it stands with R12 on ``misses:csa-sizing-crossing-margins``.

@@ -143,3 +143,31 @@ The second review also found faults in the plan's benches. Rows R10 and R14 came
      - medium
      - The noise bench adds a resistor of 2kT/(qI_L) from IN to VSS with a noiseless VCCS of −1/R across it. The model's parallel term holds 2q(I_L + I_servo), the servo sink's own shot noise included.
      - ``tests/cases/test_noise_bench.py`` (the shot resistor and its share) and ``tests/cases/test_servo.py`` (the rise against the hand value, and a missing or garbled figure). The row ``enc_rise_hand`` of ``signoff/csa-sg13g2.toml`` holds the ENC that 10 nA adds in ``.noise``, in quadrature, within 30 % of 2q(I_L + ΔI_servo) through the shaper's parallel term. On the schematic it reads 0.90 to 0.91 at tt, ss and ff.
+
+Third review
+------------
+
+A review of the CSA as landed on SG13G2, with a random draw of primitive sizes and a probe of bad inputs beside it, found the faults below. The rows that are mended so far are listed here, and the others come with the parts they change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R16
+     - The servo's long devices were four times outside the models' length range.
+     - ST, SLA1 to SLA4, SLB1 to SLB4 and SK were single 0.3/40 µm devices, against L of 0.13 µm to 10 µm in ``sg13g2_moslv_parm.lib``, and ``Mos`` accepted any length. At V_GS of 0 V to 0.1 V the extrapolated 0.3/40 µm NMOS carries 2.2 times the current of four 0.3/10 µm in series at tt and 3.5 to 3.7 times at ss and −40 °C, so the servo's figures rested on the extrapolation.
+     - high
+     - ``Mos`` refuses a finger width or a length over the model range of its kit and names the model file and parameter. A longer device is a ``Series`` of in-range devices, drawn as one row of gates with uncontacted middle nodes. Each servo device is four 0.3/10 µm devices in series.
+     - ``tests/cases/test_mos.py``: 10 µm passes and 10.005 µm fails for both polarities and for ``Mirror``, ``Pair`` and ``Cascode`` on such a unit, as do 0.13 µm and 0.125 µm. ``tests/cases/test_csa.py`` holds every length of the CSA's netlist within the range. The test cells ``nmos_series4_w0p3_l10`` and ``pmos_series4_w0p3_l10`` pass DRC, LVS, PEX and LEF in ``signoff/primitives-sg13g2.toml``. ``signoff run signoff/csa-sg13g2.toml`` at commit 4828522 holds every row on the extracted block with the stacks, ``undershoot_leak`` at 3.13 % and ``servo_time_constant`` at 31.3 at ss (they were 4.68 % and 24.6). The row ``servo_hand`` holds the time constant at tt within a factor of 1.5 of C_s/(G_m gm_sink R_F), at 1.18 (``doc/csa.rst``).
+   * - R21
+     - Primitives drew off the grid for some accepted sizes.
+     - A MIM unit whose side is an odd number of 5 nm steps (5.215 µm, 4.045 µm) put the dummy ring's Metal5 and the VSS rail half a step off the grid, which DRC reports as ``metal5_drw_Offgrid`` and ``Pin.e`` and which leaves a LEF pin off its metal. A guard ring's box corner or a clearance off the grid was drawn off the grid, and a MIM unit of 80 µm was accepted although Mim.g allows 5625 µm² a device.
+     - medium
+     - Every coordinate that a primitive derives is on the grid, or the parameter is refused with its rule. The array's ring and rail take the grid point just below the unit's centre. Box corners and clearances are refused off the grid, and a length without a unit, not finite, complex or an array raises ``RuleError``. The refusals are tabled in ``doc/primitives.rst``.
+     - ``tests/cases/test_mim.py`` holds every vertex and pin of both drawn sizes on the grid and refuses a side past Mim.g (75 µm passes, 75.005 µm fails). ``tests/cases/test_ring.py``, ``tests/cases/test_guarded.py`` and ``tests/cases/test_units.py`` hold the other refusals. The test cells ``mim_u5p215_cf2_cinj3_ctest5`` and ``mim_u4p045_cf7_cinj6`` pass DRC, LVS, PEX and LEF in ``signoff/primitives-sg13g2.toml`` at commit 4828522. With the old array code the same build failed DRC on both cells with ``metal5_drw_Offgrid``, ``metal1_pin_Offgrid`` and ``Pin.e``.

@@ -2,7 +2,7 @@
 
 wheelwright-cells builds the readout channel of a segmented silicon detector from typed primitives, on IHP SG13G2 (1.2 V) and SKY130 (1.8 V). Each primitive is a frozen dataclass whose constructor checks units and the kit's rules, and which writes its own SPICE subcircuit, GDS layout and LEF abstract, all with one port order. The main block will be the charge-sensitive amplifier of the thesis *Integrated front-end systems for charged-particle detection applying gain-boosting techniques* (Section 3.2.1), a folded cascode with regulated-cascode gain boosting.
 
-Today the library holds the SG13G2 kit record and the primitives `Mos`, `GuardRing`, `Mirror`, `Pair`, `Cascode`, `Series`, `MimArray` and `Resistor`, with nineteen test cells and the layout checks of guard rings, dummies and centroids (release 0.1, `doc/releases.rst`). `doc/primitives.rst` describes the primitives and their results. The CSA on SG13G2 exists as a schematic, `cells/sg13g2/csa.spice`, written by `src/wheelwright_cells/blocks/csa.py` and held to the specification's rows by `signoff/csa-sg13g2.toml`. `doc/csa.rst` gives its design and results, and `doc/csa_sizing.rst` its operating points. Its layout is not drawn yet. What is not built yet is listed in `signoff/pending`.
+Today the library holds the SG13G2 kit record and the primitives `Mos`, `GuardRing`, `Mirror`, `Pair`, `Cascode`, `Series`, `MimArray` and `Resistor`, with nineteen test cells and the layout checks of guard rings, dummies and centroids (release 0.1, `doc/releases.rst`). `doc/primitives.rst` describes the primitives and their results. The CSA on SG13G2 exists as a schematic, `cells/sg13g2/csa.spice`, written by `src/wheelwright_cells/blocks/csa.py` and held to the specification's rows by `signoff/csa-sg13g2.toml`. `doc/csa.rst` gives its design and results, and `doc/csa_sizing.rst` its operating points. Its layout is drawn whole by the same generator, and its rows are held on the extracted netlist. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
