@@ -3,13 +3,12 @@ from functools import cached_property
 
 from wheelwright_cells.primitives import RuleError, whole
 from wheelwright_cells.primitives.mos import Column, Mos, draw_row
+from wheelwright_cells.primitives.row import OnUnit
 from wheelwright_cells.units import spice_um
-
-BODIES = {"n": "VSS", "p": "VDD"}
 
 
 @dataclass(frozen=True)
-class Series:
+class Series(OnUnit):
     """Equal single-finger devices in series with one gate, in place of a device longer than the models allow.
 
     The gates stand in one row, and each middle node is bare diffusion at the poly rule (Gat.b),
@@ -31,14 +30,6 @@ class Series:
             raise RuleError(f"a Series holds at least two devices, not {self.count}")
 
     # SIZES
-    @property
-    def kit(self):
-        return self.unit.kit
-
-    @property
-    def polarity(self):
-        return self.unit.polarity
-
     @property
     def model(self):
         return self.unit.model
@@ -83,7 +74,7 @@ class Series:
     # SPICE
     @property
     def ports(self):
-        return ("D", "G", "S", BODIES[self.polarity])
+        return ("D", "G", "S", self.rail)
 
     def members(self, name):
         return [f"{name}_{k + 1}" for k in range(self.count)]
@@ -108,7 +99,7 @@ class Series:
         return lines
 
     def spice_lines(self):
-        return self.device_lines("M", "D", "G", "S", BODIES[self.polarity])
+        return self.device_lines("M", "D", "G", "S", self.rail)
 
     # LAYOUT
     def draw(self):
