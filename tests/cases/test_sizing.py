@@ -1,5 +1,6 @@
 import pytest
 
+from wheelwright_cells.blocks.csa import csa_sg13g2
 from wheelwright_cells.design import sizing
 
 POINT = {"id": 25e-6, "gm": 0.5e-3, "gds": 5e-6, "vds": 0.200, "vdsat": 0.120}
@@ -74,8 +75,6 @@ def test_input_prediction_against_an_operating_point(tmp_path, models, ngspice):
     # The gm and V_SG that the gm/ID table predicts for M_in hold to ngspice's own operating point of
     # the sized block at tt within 5 %.
     netlist = tmp_path / "csa.spice"
-    from wheelwright_cells.blocks.csa import csa_sg13g2
-
     block = csa_sg13g2()
     netlist.write_text(block.spice())
     condition = sizing.CONDITIONS[0]
@@ -113,3 +112,27 @@ def test_load_room_counts_both_devices_in_either_order():
 def test_load_room_without_a_load_device_fails():
     with pytest.raises(KeyError):
         sizing.load_room(0.3, {"SRCP": POINT})
+
+
+# SERIES STACKS IN THE OPERATING POINT
+def stack_values(members_vds):
+    values = {}
+    for device in csa_sg13g2().devices:
+        keys = sizing.member_keys(device)
+        for k, key in enumerate(keys):
+            vds = members_vds[k] if device.role == "SK" else 0.3
+            values.update({f"{key}[ids]": 1e-8, f"{key}[gm]": 2e-7, f"{key}[gds]": 1e-9,
+                           f"{key}[vds]": vds, f"{key}[vdss]": 0.1 if k == 0 else 0.05})
+    return values
+
+
+def test_stack_counts_its_whole_drop_against_its_top_members_saturation():
+    point = sizing.device_points(stack_values([0.30, 0.03, 0.02, 0.01]))["SK"]
+    assert point["vds"] == pytest.approx(0.36) and point["vdsat"] == pytest.approx(0.1)
+
+
+def test_stack_missing_a_member_fails():
+    values = stack_values([0.30, 0.03, 0.02, 0.01])
+    del values["@n.xdut.xsk_3.nsg13_lv_nmos[vds]"]
+    with pytest.raises(sizing.SizingError, match="xsk_3"):
+        sizing.device_points(values)
