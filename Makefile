@@ -58,6 +58,6 @@ commit-views: views
 clean:
 	rm -rf build
 
-# Second-review decks, outside CI; their figures are quoted in doc/design_review.rst.
+# Review decks, outside CI; their figures are quoted in doc/design_review.rst and doc/csa.rst.
 review-cases:
 	bash benches/review/run.sh

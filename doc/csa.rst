@@ -243,7 +243,7 @@ Leakage servo
 
 The sink SK runs from IN to VSS and is four 0.3/10 µm NMOS in series. Its gate S is the output of a PMOS-input transconductor (SA with its gate on IN, SB on OUT, both 2/2 µm) whose NMOS mirror load is two stacks of sixteen 0.3/10 µm devices, and S integrates on C_s, 128 units of the block's MIM array (about 8 pF) to VSS. The tail ST, four 0.3/10 µm PMOS in series, is mirrored through TD from TN on BN and carries about 0.1 nA at tt (63 pA to 289 pA over the corners), so the transconductance is near 1.7 nS (``doc/csa_sizing.rst``). The servo therefore drives the DC drop across the reset device towards zero with a time constant of C_s/(G_m gm_sink R_F).
 
-Every long servo device is a ``Series`` of in-range devices, because the models cover L up to 10 µm (``sg13g2_moslv_parm.lib``) and ``Mos`` refuses a longer one. Each stack is drawn as one row of gates whose middle nodes are bare diffusion at the poly space, so the floorplan is that of the single long devices it replaced. The extrapolated 0.3/40 µm device had carried 2.2 times the current of four 0.3/10 µm NMOS in series at V_GS of 0 V to 0.1 V at tt, 3.5 to 3.7 times at ss and −40 °C, and 1.3 to 1.6 times at ff and 85 °C, while the PMOS tail agreed within 10 % at tt. The stacks therefore move the NMOS loads and the sink, not G_m. S settles 50 mV to 80 mV higher with 10 nA (0.25 V to 0.28 V over the corners), so the charge bench's first guess for S went from 0.2 V to 0.3 V. With 0.2 V the operating point at ff fell back to ngspice's transient operating point and left the servo unsettled with 62 mV across the reset.
+Every long servo device is a ``Series`` of in-range devices, because the models cover L up to 10 µm (``sg13g2_moslv_parm.lib``) and ``Mos`` refuses a longer one. Each stack is drawn as one row of gates whose middle nodes are bare diffusion at the poly space, so the floorplan is that of the single long devices it replaced. The extrapolated 0.3/40 µm device had carried 2.1 to 2.2 times the current of four 0.3/10 µm NMOS in series at V_GS of 0 V to 0.1 V at tt, 3.5 to 3.7 times at ss and −40 °C, and 1.4 to 1.6 times at ff and 85 °C, while the PMOS tail agreed within 10 % at tt (``benches/review/series_stack_*_sg13g2.sp``, ``make review-cases``). The stacks therefore move the NMOS loads and the sink, not G_m. With 10 nA S settles at 0.25 V to 0.28 V over the corners on the schematic, so the charge bench's first guess for S went from 0.2 V to 0.3 V. With 0.2 V the operating point at ff fell back to ngspice's transient operating point and left the servo unsettled with 62 mV across the reset.
 
 - Why so little current: an lv NMOS of 0.3/10 µm carries 25 pA to 250 pA with its gate on its source, at 27 °C and 85 °C, so a mirror load at tens of pA has no room for its diode. The loads are long stacks so that their diode still has some 60 mV to 120 mV of V_GS.
 - Why C_s and not more current: the time constant scales as C_s over the tail current, and the corners move R_F and the tail together. At 10 nA the ratio of the servo's time constant to τ_F is 40.5 at tt, 31.3 at ss and 42.1 at ff on the extracted block at commit 4828522, against at least 20.

@@ -161,7 +161,7 @@ A review of the CSA as landed on SG13G2, with a random draw of primitive sizes a
      - covering test or run
    * - R16
      - The servo's long devices were four times outside the models' length range.
-     - ST, SLA1 to SLA4, SLB1 to SLB4 and SK were single 0.3/40 µm devices, against L of 0.13 µm to 10 µm in ``sg13g2_moslv_parm.lib``, and ``Mos`` accepted any length. At V_GS of 0 V to 0.1 V the extrapolated 0.3/40 µm NMOS carries 2.2 times the current of four 0.3/10 µm in series at tt and 3.5 to 3.7 times at ss and −40 °C, so the servo's figures rested on the extrapolation.
+     - ST, SLA1 to SLA4, SLB1 to SLB4 and SK were single 0.3/40 µm devices, against L of 0.13 µm to 10 µm in ``sg13g2_moslv_parm.lib``, and ``Mos`` accepted any length. At V_GS of 0 V to 0.1 V the extrapolated 0.3/40 µm NMOS carries 2.1 to 2.2 times the current of four 0.3/10 µm in series at tt and 3.5 to 3.7 times at ss and −40 °C (``benches/review/series_stack_*_sg13g2.sp``), so the servo's figures rested on the extrapolation.
      - high
      - ``Mos`` refuses a finger width or a length over the model range of its kit and names the model file and parameter. A longer device is a ``Series`` of in-range devices, drawn as one row of gates with uncontacted middle nodes. Each servo device is four 0.3/10 µm devices in series.
      - ``tests/cases/test_mos.py``: 10 µm passes and 10.005 µm fails for both polarities and for ``Mirror``, ``Pair`` and ``Cascode`` on such a unit, as do 0.13 µm and 0.125 µm. ``tests/cases/test_csa.py`` holds every length of the CSA's netlist within the range. The test cells ``nmos_series4_w0p3_l10`` and ``pmos_series4_w0p3_l10`` pass DRC, LVS, PEX and LEF in ``signoff/primitives-sg13g2.toml``. ``signoff run signoff/csa-sg13g2.toml`` at commit 4828522 holds every row on the extracted block with the stacks, ``undershoot_leak`` at 3.13 % and ``servo_time_constant`` at 31.3 at ss (they were 4.68 % and 24.6). The row ``servo_hand`` holds the time constant at tt within a factor of 1.5 of C_s/(G_m gm_sink R_F), at 1.18 (``doc/csa.rst``).

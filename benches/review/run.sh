@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs the second-review decks, one ngspice run and one thread each, in build/review/<deck>/.
+# Runs the review decks, one ngspice run and one thread each, in build/review/<deck>/.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 pdk_root=${PDK_ROOT:?PDK_ROOT must name the folder that holds the process kits}
