@@ -123,8 +123,12 @@ def storage_capacitance(units):
 
 # BENCH
 def deck(header, netlist, cell, servo, irst):
+    # The loop bench's sources, loads and sinks, without its instance line, which carries the probe's node.
+    setup = loop.Setup(header, netlist, cell.name, [*cell.ports, "probe"], irst, {})
+    surroundings = loop.surroundings(setup)
+    if not surroundings[-1].startswith("Xdut "):
+        raise BenchError("the loop bench's surroundings no longer end with the block's instance")
     nodes = [loop.BENCH_NODES[port.lower()] for port in cell.ports]
-    clip = f"min(max(v({{}})/{loop.COMPLIANCE_V:g}, 0), 1)"
     sink = [noise.mos_path(e) for e in servo.sink]
     quantities = [f"print @{path}[{q}]" for path in sink for q in ("gm", "gds", "gmb", "ids")]
     quantities += [f"print @{noise.mos_path(servo.sense)}[gm]", f"print @{noise.mos_path(servo.reset)}[gds]"]
@@ -132,16 +136,11 @@ def deck(header, netlist, cell, servo, irst):
         "* leakage servo: time constant against C_s / (G_m gm_sink R_F) with 10 nA into IN",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        "Vdd vdd 0 {vdd}",
-        "Vinj inj 0 0",
-        f"Cdet in 0 {loop.C_DETECTOR}",
-        f"Cload out 0 {loop.C_LOAD}",
-        f"Bibias ibias 0 I = {loop.IBIAS_NOMINAL:.6g}*" + clip.format("ibias"),
-        f"Birst irst 0 I = {irst:.6g}*" + clip.format("irst"),
-        f"Ileak 0 in dc {LEAKAGE:.6g} ac 0",
+        *surroundings[:-1],
         " ".join(["Xdut", *nodes, cell.name]),
         f".nodeset v(xdut.{servo.gate.lower()})={FIRST_GUESS_V}",
         ".control",
+        f"alter ileak dc = {LEAKAGE:.6g}",
         "op",
         "let vdd_at_op = v(vdd)",
         "let drop_mv = (v(in) - v(out))*1e3",
