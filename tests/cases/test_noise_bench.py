@@ -158,6 +158,140 @@ def test_block_without_a_sink_or_feedback_capacitor_fails():
         noise.find_devices(loop.parse_netlist(without_feedback, "noise_amp").cell)
 
 
+# SHARES BY ROLE
+
+BAND = 1332666.7                     # V^2, the integral of band() over its sweep
+
+
+def band(frequency):
+    """1 V^2/Hz from 1 kHz to 1 MHz, rising as f^2 below and falling as f^-4 above; see test_integral_of_a_band."""
+    return np.where(frequency < 1e3, (frequency / 1e3) ** 2, np.where(frequency > 1e6, (1e6 / frequency) ** 4, 1))
+
+
+def raw_file(path, names, data, flags="real"):
+    """A binary raw file as ngspice's write leaves it."""
+    lines = ["Title: shares", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(data, dtype=np.float64).tobytes())
+    return path
+
+
+def test_shares_of_a_synthetic_spectrum():
+    # Two segments of 2 and 3 times the band's density and an input device of once it hold 4 + 9 and 1
+    # times 1332666.7 V^2. At sqrt(1332666.7) / 100 V an electron that is 100 sqrt(13) = 360.56 e- and 100 e-,
+    # 374.17 e- in quadrature.
+    frequency = np.logspace(1, 9, 321)
+    columns = {
+        "onoise_n.xdut.xrbn1.nr1": 2 * np.sqrt(band(frequency)),
+        "onoise_n.xdut.xrbn2.nr1": 3 * np.sqrt(band(frequency)),
+        "onoise_n.xdut.xmin.nsg13_lv_pmos": np.sqrt(band(frequency)),
+    }
+    roles = {"xrbn1": "RBN", "xrbn2": "RBN", "xmin": "MIN"}
+    squares, counts = noise.share_squares(frequency, columns, roles, ["xrbn1", "xrbn2", "xmin"])
+    assert squares["RBN"] == pytest.approx(13 * BAND, rel=1e-3)
+    assert squares["MIN"] == pytest.approx(BAND, rel=1e-3)
+    assert counts == {"RBN": 2, "MIN": 1}
+
+    shares, agreement = noise.shares_in_electrons(squares, math.sqrt(BAND) / 100, 374.17)
+    assert list(shares) == ["RBN", "MIN"]
+    assert shares["RBN"] == pytest.approx(360.56, rel=1e-3)
+    assert shares["MIN"] == pytest.approx(100, rel=1e-3)
+    assert agreement == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("enc, meets", [(100 * 1.0099, True), (101.02, False), (99.02, True), (98.99, False)])
+def test_shares_must_make_up_the_enc(enc, meets):
+    squares = {"MIN": 60.0 ** 2, "SINK": 80.0 ** 2}          # 100 e- in quadrature
+    if meets:
+        noise.shares_in_electrons(squares, 1.0, enc)
+    else:
+        with pytest.raises(loop.BenchError, match="more than 1 % apart"):
+            noise.shares_in_electrons(squares, 1.0, enc)
+
+
+@pytest.mark.parametrize("squares", [{"SINK": 16.0, "MIN": 81.0}, {"MIN": 81.0, "SINK": 16.0}])
+def test_largest_share_first(squares):
+    shares, _ = noise.shares_in_electrons(squares, 1.0, math.sqrt(97))
+    assert list(shares) == ["MIN", "SINK"]
+
+
+def test_missing_or_stray_device_fails():
+    frequency = np.logspace(1, 9, 321)
+    density = np.sqrt(band(frequency))
+    roles = {"xmin": "MIN", "xsink": "SINK"}
+    with pytest.raises(loop.BenchError, match="ngspice wrote no noise of xsink"):
+        noise.share_squares(frequency, {"onoise_n.xdut.xmin.nsg13_lv_pmos": density}, roles, ["xmin", "xsink"])
+    with pytest.raises(loop.BenchError, match="names xcasn, which the block does not hold"):
+        noise.share_squares(frequency, {"onoise_n.xdut.xmin.nsg13_lv_pmos": density,
+                                        "onoise_n.xdut.xsink.nsg13_lv_nmos": density,
+                                        "onoise_n.xdut.xcasn.nsg13_lv_nmos": density}, roles, ["xmin", "xsink"])
+
+
+def test_device_totals_apart_from_their_sources():
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise_n.xdut.xst_1.nsg13_lv_pmos", "onoise_n.xdut.xst_1.nsg13_lv_pmos_flicker",
+             "onoise_n.xdut.xst_1.nsg13_lv_pmos_flicker", "onoise_n.xdut.xst_1.nsg13_lv_pmos_idid",
+             "onoise_n.xdut.xrbn1.nr1", "onoise_n.xdut.xrbn1.nr1_body", "onoise_rshot", "onoise_rshot_thermal"]
+    assert noise.device_totals(names) == ["onoise_n.xdut.xrbn1.nr1", "onoise_n.xdut.xst_1.nsg13_lv_pmos",
+                                          "onoise_rshot"]
+    with pytest.raises(loop.SimulationError, match="rshot is listed 2 times"):
+        noise.device_totals(names + ["onoise_rshot"])
+
+
+def test_raw_file_read_and_garbled(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise_rshot"]
+    data = np.column_stack([np.logspace(2, 9, 8), np.full(8, 2e-9), np.full(8, 1e-9)])
+    read, values = noise.read_raw(raw_file(tmp_path / "shares.raw", names, data))
+    assert read == names and np.array_equal(values, data)
+
+    whole = (tmp_path / "shares.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(whole[:-8])
+    with pytest.raises(loop.SimulationError, match="cut.raw holds 23 values, not 3 variables at 8 points"):
+        noise.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_bytes(whole.replace(b"Binary:", b"Values:"))
+    with pytest.raises(loop.SimulationError, match="text.raw is not a binary raw file"):
+        noise.read_raw(tmp_path / "text.raw")
+    (tmp_path / "count.raw").write_bytes(whole.replace(b"No. Variables: 3", b"No. Variables: 4"))
+    with pytest.raises(loop.SimulationError, match="count.raw lists 3 variables, not 4"):
+        noise.read_raw(tmp_path / "count.raw")
+    with pytest.raises(loop.SimulationError, match="complex.raw is not a plot of real values"):
+        noise.read_raw(raw_file(tmp_path / "complex.raw", names, data, flags="complex"))
+    with pytest.raises(loop.SimulationError, match="ngspice wrote no absent.raw"):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+def test_segments_grouped_by_family():
+    roles = noise.family_names(["XRBN1", "XRBN2", "XRBN20", "XBP", "XBP2", "XSLA1_1", "XSLA4_4", "XST_1", "XST_2",
+                                "XCINJ1", "XMIN", "XMINR", "X12", "X13", "Rfloat0", "Rfloat1"])
+    assert roles == {"XRBN1": "RBN", "XRBN2": "RBN", "XRBN20": "RBN", "XBP": "BP", "XBP2": "BP2",
+                     "XSLA1_1": "SLA", "XSLA4_4": "SLA", "XST_1": "ST", "XST_2": "ST", "XCINJ1": "CINJ1",
+                     "XMIN": "MIN", "XMINR": "MINR", "X12": None, "X13": None, "Rfloat0": "FLOAT", "Rfloat1": "FLOAT"}
+
+
+def test_extracted_devices_take_the_schematics_roles():
+    # The case amplifier as an extraction names it: numbered instances, M_in in two fingers with one
+    # swapped, GC lost to an unnamed net, and a dummy that the schematic does not hold.
+    schematic = loop.parse_netlist(case("loop_amp"), "loop_amp").cell
+    text = case("loop_amp").replace("XMIN X IN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2",
+                                    "XMIN X IN VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1\n"
+                                    "XMIN_B VDD IN X VDD sg13_lv_pmos w=10u l=0.5u ng=1\n"
+                                    "XDUMMY VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1")
+    text = re.sub(r"\bGC\b", "net_12_5", text)
+    names = iter(range(100))
+    text = re.sub(r"^X\w+", lambda match: f"X{next(names)}", text, flags=re.MULTILINE)
+    extracted = loop.parse_netlist(text, "loop_amp").cell
+
+    roles = noise.element_roles(extracted, schematic)
+    by_role = {}
+    for element in extracted.elements:
+        by_role.setdefault(roles[element.name.lower()], []).append(element.name)
+    assert {role: len(members) for role, members in by_role.items()} == {
+        "BP": 1, "BPN": 1, "BN": 1, "SINK": 1, "MIN": 2, "NMOS_VSS_VSS_VSS": 1, "CASN": 1, "AUX": 1, "AUXL": 1,
+        "SRCP": 1, "CASP": 1, "BP2N": 1, "BP2": 1, "RST": 1, "REP": 1, "MINR": 1, "RSINK": 1, "CF": 2, "CINJ": 1}
+    assert set(noise.element_roles(schematic).values()) == {role for role in by_role if role != "NMOS_VSS_VSS_VSS"}
+
+
 # BENCH RUNS
 
 @pytest.fixture(scope="session")

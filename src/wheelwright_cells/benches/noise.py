@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -458,6 +459,216 @@ def noise_model(input_device, sink_device, reset_conductance, c_gg, c_det, c_f, 
     if shot:
         shares["shot"] = equations.enc(SHAPER, a - reset, 0.0, 0.0, c_t, c_f, T_P).total
     return Model(total, shares)
+
+
+# SHARES OF THE ENC BY ROLE
+
+SHARE_AGREEMENT = 0.01               # of the ENC, the shares summed in quadrature
+FAMILY = re.compile(r"(?:_?\d+)+$")
+BENCH_ROLES = {"rshot": "SHOT"}      # the bench's own noisy elements
+NOISY = {"rhigh", "rppd", "rsil"} | loop.MOS
+
+
+def share_lines(tail):
+    """The whole spectrum plot, every device's total and its sources, in one binary file."""
+    return ["set filetype=binary", f"write shares{tail}.raw"]
+
+
+def read_raw(path):
+    """Names and columns of a real binary raw file of one plot."""
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    blob = path.read_bytes()
+    marker = b"Binary:\n"
+    start = blob.find(marker)
+    if start < 0:
+        raise SimulationError(f"{path.name} is not a binary raw file")
+    lines = blob[:start].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path.name} does not say how many variables and points it holds") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise SimulationError(f"{path.name} is not a plot of real values")
+    if "Variables:" not in lines:
+        raise SimulationError(f"{path.name} lists no variables")
+    listed = lines[lines.index("Variables:") + 1:]
+    names = [line.split()[1] for line in listed if len(line.split()) >= 3]
+    if len(names) != count or len(listed) != count:
+        raise SimulationError(f"{path.name} lists {len(listed)} variables, not {count}")
+    data = np.frombuffer(blob, dtype=np.float64, offset=start + len(marker))
+    if points < 3 or data.size != count * points:
+        raise SimulationError(f"{path.name} holds {data.size} values, not {count} variables at {points} points")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} holds a value that is not finite")
+    return names, data
+
+
+def device_totals(names):
+    """The output-noise vectors that are one device's total; a source of a device is named after it."""
+    noise = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    listed = Counter(names)
+    totals = []
+    for name in sorted(noise):
+        cuts = [k for k, letter in enumerate(name) if letter == "_" and k > len("onoise")]
+        if any(name[:k] in noise for k in cuts):
+            continue
+        if listed[name] > 1:
+            raise SimulationError(f"the noise of {name[len('onoise_'):]} is listed {listed[name]} times")
+        totals.append(name)
+    return totals
+
+
+def family_names(names):
+    """Role of each instance name: the name without its kind letter, and without the numbers of a family
+    of two or more (XRBN1 to XRBN20 are RBN, while a lone XBP2 stays BP2). A bare number is no role."""
+    parts = {name: (name[1:].upper(), FAMILY.sub("", name[1:].upper())) for name in names}
+    families = Counter(stem for body, stem in parts.values() if body != stem)
+    roles = {}
+    for name, (body, stem) in parts.items():
+        role = stem if body != stem and families[stem] > 1 else body
+        roles[name] = role if role and not FAMILY.fullmatch(role) else None
+    return roles
+
+
+def net_of(node):
+    return node.lower().split("__")[0]
+
+
+def signature(element, known):
+    """Kind and nets of an element, with each net that the other netlist does not know written as ?."""
+    nets = [net_of(n) if net_of(n) in known else "?" for n in element.nodes]
+    kind = element.model.lower() if element.letter == "x" else element.letter
+    if kind in loop.MOS:
+        return kind, nets[1], tuple(sorted(nets[0:3:2])), nets[3]
+    if kind in loop.PASSIVES and loop.PASSIVES[kind] == 3:
+        return kind, tuple(sorted(nets[:2])), nets[2]
+    return kind, tuple(sorted(nets))
+
+
+def terminal_role(element):
+    kind = element.model if element.letter == "x" else element.letter
+    if kind in loop.MOS:
+        kind = kind.split("_")[-1]
+        nets = [element.nodes[1], *sorted(net_of(n) for n in element.nodes[0:3:2])]
+    else:
+        nets = sorted(net_of(n) for n in element.nodes)
+    return re.sub(r"\W", "_", "_".join([kind, *nets])).upper()
+
+
+def element_roles(cell, reference=None):
+    """Role of each element of the block, by lower-case name.
+
+    With a reference netlist (the schematic of an extracted block) an element takes the role of the
+    reference's element of its name and terminals, or else of every reference element with its terminals.
+    Without one, or where nothing matches, the element's own name gives the role, and an element named
+    by a bare number is named after its kind and nets.
+    """
+    own = family_names([e.name for e in cell.elements])
+    by_name, by_signature = {}, defaultdict(set)
+    if reference is not None:
+        known = {net_of(n) for e in cell.elements for n in e.nodes}
+        known &= {net_of(n) for e in reference.elements for n in e.nodes}
+        theirs = family_names([e.name for e in reference.elements])
+        for e in reference.elements:
+            key = signature(e, known)
+            role = theirs[e.name] or terminal_role(e)
+            by_name[e.name.lower()] = (key, role)
+            by_signature[key].add(role)
+
+    roles = {}
+    for e in cell.elements:
+        role = None
+        if reference is not None:
+            key = signature(e, known)
+            named = by_name.get(e.name.lower())
+            if named and named[0] == key:
+                role = named[1]
+            elif by_signature.get(key):
+                role = "_".join(sorted(by_signature[key]))
+        roles[e.name.lower()] = role or own[e.name] or terminal_role(e)
+    return roles
+
+
+def is_noisy(element):
+    return element.letter == "r" or (element.letter == "x" and element.model.lower() in NOISY)
+
+
+def share_squares(frequency, columns, roles, noisy):
+    """Output-noise power of each role in V^2, and each role's number of elements.
+
+    columns holds each device's total density (V/sqrt(Hz)) by its ngspice name; roles maps an element
+    of the block to its role, and noisy lists the elements that must have a density of their own.
+    """
+    density = defaultdict(lambda: np.zeros(len(frequency)))
+    members = defaultdict(set)
+    for name, column in columns.items():
+        path = name[len("onoise_"):].split(".")
+        if len(path) >= 3 and path[1] == "xdut":
+            element = path[2]
+            if element not in roles:
+                raise BenchError(f"the noise vector {name} names {element}, which the block does not hold")
+            role = roles[element]
+        elif len(path) == 1:
+            element = path[0]
+            role = BENCH_ROLES.get(element, element.upper())
+        else:
+            raise BenchError(f"the noise vector {name} belongs to no element of the bench")
+        density[role] = density[role] + np.asarray(column, dtype=float) ** 2
+        members[role].add(element)
+    seen = set().union(*members.values()) if members else set()
+    missing = sorted(set(noisy) - seen)
+    if missing:
+        raise BenchError(f"ngspice wrote no noise of {', '.join(missing[:5])}"
+                         + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    if not density:
+        raise BenchError("ngspice wrote no device's noise")
+    total = integrate(frequency, sum(density.values()), "the devices' noise")
+    squares = {}
+    for role, power in density.items():
+        squares[role] = integrate(frequency, power, f"the noise of {role}", total) if np.any(power > 0) else 0.0
+    return squares, {role: len(names) for role, names in members.items()}
+
+
+def shares_in_electrons(squares, per_electron, enc):
+    """Each role's ENC, largest first; the parts must make up the ENC in quadrature."""
+    shares = {role: math.sqrt(square) / per_electron for role, square in squares.items()}
+    whole = math.sqrt(sum(share ** 2 for share in shares.values()))
+    if abs(whole - enc) > SHARE_AGREEMENT * enc:
+        raise BenchError(f"the devices' shares make {whole:.4g} e- in quadrature against an ENC of {enc:.4g} e-, "
+                         f"more than {100 * SHARE_AGREEMENT:g} % apart")
+    ordered = sorted(shares.items(), key=lambda item: (-item[1], item[0]))
+    return dict(ordered), whole / enc
+
+
+def rst_table(header, rows):
+    """A simple RST table; the first column is set left and the others right."""
+    widths = [max(len(row[k]) for row in [header, *rows]) for k in range(len(header))]
+
+    def line(cells):
+        return " ".join(cell.ljust(width) if k == 0 else cell.rjust(width)
+                        for k, (cell, width) in enumerate(zip(cells, widths))).rstrip()
+
+    rule = " ".join("=" * width for width in widths)
+    return [rule, line(header), rule, *(line(row) for row in rows), rule]
+
+
+def share_table(shares, counts, enc, comparison, title):
+    """The shares as an RST note; comparison maps a device of the model to its model and .noise ENC."""
+    rows = [[role, str(counts[role]), f"{share:.1f}", f"{100 * (share / enc) ** 2:.1f}"]
+            for role, share in shares.items()]
+    whole = math.sqrt(sum(share ** 2 for share in shares.values()))
+    rows.append(["Total", str(sum(counts[role] for role in shares)), f"{whole:.1f}", f"{100 * (whole / enc) ** 2:.1f}"])
+    lines = [title, "=" * len(title), "",
+             *rst_table(["Role", "Devices", "ENC (e-)", "Power (%)"], rows), "",
+             "Model against .noise", "-" * len("Model against .noise"), "",
+             *rst_table(["Device", "Model (e-)", ".noise (e-)", "Ratio"],
+                        [[device, f"{model:.1f}", f"{measured:.1f}", f"{model / measured:.2f}"]
+                         for device, (model, measured) in comparison.items()]), ""]
+    return "\n".join(lines)
 
 
 # FIGURES OF ONE PASS
