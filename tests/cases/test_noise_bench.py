@@ -308,7 +308,8 @@ def leakage(tmp_path_factory, spice_init, models, ngspice):
     folder = tmp_path_factory.mktemp("leakage") / "run"
     code, stdout, stderr = run_bench(noise, folder, case("loop_amp"), "loop_amp", spice_init, header(models), ["--leakage"])
     assert code == 0, stderr
-    return read_figures(stdout, ENC + [f"{name}_leak" for name in ENC + ["enc_shot_e", "noise_shot_e"]])
+    return read_figures(stdout, ENC + ["share_sum_ratio"] + [f"{name}_leak" for name in ENC + [
+        "enc_shot_e", "noise_shot_e", "share_e_SHOT", "share_sum_ratio"]])
 
 
 def test_leakage_carries_its_shot_noise(leakage):
@@ -317,6 +318,7 @@ def test_leakage_carries_its_shot_noise(leakage):
     assert hand == pytest.approx(126.4, abs=0.1)
     assert leakage["enc_shot_e_leak"] == pytest.approx(hand, rel=1e-4)
     assert leakage["noise_shot_e_leak"] == pytest.approx(hand, rel=0.03)
+    assert leakage["share_e_SHOT_leak"] == pytest.approx(leakage["noise_shot_e_leak"], rel=1e-4)
 
 
 def test_figures_of_one_run(leakage):
@@ -325,12 +327,16 @@ def test_figures_of_one_run(leakage):
     parts = sum(leakage[name] ** 2 for name in ("enc_min_e", "enc_sink_e", "enc_reset_e"))
     assert math.sqrt(parts) == pytest.approx(leakage["enc_model_e"], rel=1e-5)
     assert leakage["enc_model_ratio"] == pytest.approx(leakage["enc_model_e"] / leakage["enc_e"], rel=1e-5)
+    assert leakage["share_sum_ratio"] == pytest.approx(1, abs=1e-3)
+    assert leakage["share_sum_ratio_leak"] == pytest.approx(1, abs=1e-3)
 
 
 def test_bench_on_a_netlist_named_otherwise(tmp_path, spice_init, models):
     code, stdout, stderr = run_bench(noise, tmp_path / "run", case("noise_amp"), "noise_amp", spice_init, header(models))
     assert code == 0, stderr
-    figures = read_figures(stdout, ENC + ["c_f_pf", "gm_min_ms"])
+    figures = read_figures(stdout, ENC + ["c_f_pf", "gm_min_ms", "share_e_PMOS_IN_N12_VDD", "noise_min_e"])
+    # M_in's two halves, named by their nets, make one role
+    assert figures["share_e_PMOS_IN_N12_VDD"] == pytest.approx(figures["noise_min_e"], rel=1e-4)
     # two MIM units of 6.4 um at 1.5 fF/um^2 and their rim
     assert figures["c_f_pf"] == pytest.approx(2 * 0.062464, rel=1e-4)
     assert 0.2 < figures["gm_min_ms"] < 0.4
@@ -360,6 +366,13 @@ def test_garbled_output_fails(tmp_path):
         noise.table(path, ["onoise_spectrum"])
 
 
+def test_missing_netlist_of_roles_fails(tmp_path, spice_init, models):
+    code, stdout, stderr = run_bench(noise, tmp_path / "run", case("noise_amp"), "noise_amp", spice_init,
+                                     header(models), ["--roles", str(tmp_path / "schematic.spice")])
+    assert code != 0 and "schematic.spice does not exist" in stderr and stdout == ""
+    assert not (tmp_path / "run/noise.sp").exists()
+
+
 def test_command_line_without_its_folder_fails(tmp_path, spice_init):
     values = environment(tmp_path / "nowhere", spice_init)
     del values["SIGNOFF_DIR"]
@@ -375,6 +388,19 @@ def test_csa_schematic_at_tt(tmp_path, spice_init, models):
     code, stdout, stderr = run_bench(noise, tmp_path / "csa", netlist, "csa", spice_init,
                                      header(models, irst="25n", resistors=True))
     assert code == 0, stderr
-    figures = read_figures(stdout, ENC)
+    figures = read_figures(stdout, ENC + ["share_e_MIN", "share_e_SINK", "share_e_RBN", "noise_min_e", "noise_sink_e",
+                                          "model_ratio_min", "share_sum_ratio"])
     assert figures["enc_e"] < 900
     assert 0.5 <= figures["enc_model_ratio"] <= 2
+    assert figures["share_e_MIN"] == pytest.approx(figures["noise_min_e"], rel=1e-4)
+    assert figures["share_e_SINK"] == pytest.approx(figures["noise_sink_e"], rel=1e-4)
+    assert figures["model_ratio_min"] == pytest.approx(figures["enc_min_e"] / figures["noise_min_e"], rel=1e-5)
+    assert figures["share_sum_ratio"] == pytest.approx(1, abs=1e-3)
+
+    rows = {}
+    for line in (tmp_path / "csa/enc_shares.rst").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].isupper():
+            rows[words[0]] = float(words[2])
+    assert rows["RBN"] == pytest.approx(figures["share_e_RBN"], abs=0.05)
+    assert rows["MIN"] == pytest.approx(figures["share_e_MIN"], abs=0.05)

@@ -247,6 +247,7 @@ def analyses(bench, leak):
             "setplot previous",
             " ".join([f"wrdata noise_{label}{tail}.txt onoise_spectrum",
                       *(device_vectors(bench, leak) if label == NOMINAL else [])]),
+            *(share_lines(tail) if label == NOMINAL else []),
             TRANSIENT,
             f"wrdata charge_{label}{tail}.txt v(shaped)",
         ]
@@ -673,7 +674,7 @@ def share_table(shares, counts, enc, comparison, title):
 
 # FIGURES OF ONE PASS
 
-def figures(bench, folder, log, leak):
+def figures(bench, folder, log, leak, roles, noisy):
     tail = suffix(leak)
     value = {}
 
@@ -750,6 +751,25 @@ def figures(bench, folder, log, leak):
     if rest < -1e-6 * modelled:
         raise BenchError("the modelled devices' .noise shares exceed the .noise total")
     result["enc_other_e"] = math.sqrt(max(rest, 0.0)) / per_electron
+    comparison = {}
+    for role, device in (("min", "M_in"), ("sink", "sink"), ("reset", "reset")):
+        comparison[device] = (result[f"enc_{role}_e"], result[f"noise_{role}_e"])
+        result[f"model_ratio_{role}"] = result[f"enc_{role}_e"] / result[f"noise_{role}_e"]
+
+    # every device's share, grouped by role
+    names, data = read_raw(folder / f"shares{tail}.raw")
+    if names[0] != "frequency":
+        raise SimulationError(f"shares{tail}.raw does not begin with the frequency")
+    totals = device_totals(names)
+    where = {name: k for k, name in enumerate(names)}
+    columns = {name: data[:, where[name]] for name in totals}
+    squares, counts = share_squares(data[:, 0], columns, roles, noisy)
+    shares, agreement = shares_in_electrons(squares, per_electron, enc[NOMINAL])
+    for role, share in shares.items():
+        result[f"share_e_{role}"] = share
+    result["share_sum_ratio"] = agreement
+    title = f"ENC by role at {dict(DETECTORS)[NOMINAL] * 1e12:g} pF" + (f", {LEAKAGE * 1e9:g} nA" if leak else "")
+    (folder / f"enc_shares{tail}.rst").write_text(share_table(shares, counts, enc[NOMINAL], comparison, title))
 
     result["gm_min_ms"] = gm["min"] * 1e3
     result["gm_sink_ms"] = gm["sink"] * 1e3
@@ -809,13 +829,26 @@ def prepare(environment, cell, leakage):
     return folder, Bench(setup, devices, nodes, inner, leakage, temperature(headers, environment))
 
 
+def reference_cell(path, cell):
+    if path is None:
+        return None
+    source = Path(path)
+    if not source.is_file():
+        raise BenchError(f"the netlist of roles {path} does not exist")
+    return loop.parse_netlist(source.read_text(), cell).cell
+
+
 def run(arguments, environment):
+    reference = reference_cell(arguments.roles, arguments.cell)
     folder, bench = prepare(environment, arguments.cell, arguments.leakage)
+    block = loop.parse_netlist(Path(bench.setup.dut).read_text(), bench.setup.cell).cell
+    roles = element_roles(block, reference)
+    noisy = [element.name.lower() for element in block.elements if is_noisy(element)]
     log = simulate(folder, deck(bench), bench.setup.environment)
     passes = [False, True] if arguments.leakage else [False]
     printed = {}
     for leak in passes:
-        for name, number in figures(bench, folder, log, leak).items():
+        for name, number in figures(bench, folder, log, leak, roles, noisy).items():
             loop.show(name, number)
             printed[name] = number
     # Without a servo the leakage moves the operating point, and the rise is no shot-noise figure.
@@ -862,6 +895,9 @@ def main(argv=None, environment=None):
     parser.add_argument("--leakage", action="store_true",
                         help=f"run again in the same invocation with {LEAKAGE * 1e9:g} nA into IN and its shot noise, "
                              "printing every figure with the suffix _leak")
+    parser.add_argument("--roles", metavar="NETLIST",
+                        help="netlist whose instance names give the roles of the devices, matched by their nets; "
+                             "for an extracted block, its schematic (default: the block's own names)")
     arguments = parser.parse_args(argv)
     try:
         run(arguments, os.environ if environment is None else environment)
