@@ -1,5 +1,6 @@
 * linearity bench, step amplitude from 1 fC to 40 fC against the line through the origin and the 10 fC point
 Vdd vdd 0 {vdd}
+.csparam vdd_set = {vdd}
 
 Xdut vdd 0 in out 0 ibias irst csa
 Cdet in 0 5p
@@ -9,7 +10,19 @@ Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
 Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
 
 .control
+* A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
+* whose last point is no operating point.
+optran 1 1 1 0 0 0
+
 op
+* The ideal source holds VDD exactly at a converged point, so 1 mV allows for rounding only.
+let vdd_op = v(vdd)
+print vdd_op
+if abs(vdd_op - vdd_set) < 1m
+else
+  echo "error: VDD is off its set level at the operating point"
+  quit 1
+end
 let ibias_pct = 100*min(max(v(ibias)/0.1, 0), 1)
 let irst_pct = 100*min(max(v(irst)/0.1, 0), 1)
 print ibias_pct irst_pct

@@ -1,5 +1,6 @@
 * supply bench, current from VDD into csa at its operating point, bias reference included
 Vdd vdd 0 {vdd}
+.csparam vdd_set = {vdd}
 
 * SURROUNDINGS
 Cdet in 0 5p
@@ -17,7 +18,19 @@ Birst irst_sink 0 I = {irst_nominal}*min(max(v(irst_sink)/0.1, 0), 1)
 .csparam irst_nominal_a = {irst_nominal}
 
 .control
+* A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
+* whose last point is no operating point.
+optran 1 1 1 0 0 0
+
 op
+* The ideal source holds VDD exactly at a converged point, so 1 mV allows for rounding only.
+let vdd_op = v(vdd)
+print vdd_op
+if abs(vdd_op - vdd_set) < 1m
+else
+  echo "error: VDD is off its set level at the operating point"
+  quit 1
+end
 let ibias_v = v(ibias)
 let ibias_ua = i(vibias)*1e6
 let irst_v = v(irst)
