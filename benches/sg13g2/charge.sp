@@ -1,6 +1,7 @@
 * charge bench, step at 10 fC into 5 pF against 1/C_F, with C_F measured on a second copy at 1 MHz;
 * the same circuit with 10 nA of leakage into IN is benches/sg13g2/charge_leak.sp
 Vdd vdd 0 {vdd}
+.csparam vdd_set = {vdd}
 
 * CSA WITH ITS DETECTOR, LOAD AND LEAKAGE
 Xdut vdd 0 in out 0 ibias irst csa
@@ -12,17 +13,32 @@ Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
 Ileak 0 in dc 0 ac 0
 
 * SECOND COPY, IN AND OUT HELD AT THE OPERATING POINT
+* The copy follows the first one's IN and OUT. Held at 0 V, its servo rails and the operating point at
+* tt, 1.08 V, sample 20 of the extracted block did not converge.
 Xcf vdd 0 cin cout 0 cibias cirst csa
 Bcibias cibias 0 I = 10u*min(max(v(cibias)/0.1, 0), 1)
 Bcirst cirst 0 I = {irst_nominal}*min(max(v(cirst)/0.1, 0), 1)
-Vhin cin 0 dc 0
-Vhout cout 0 dc 0 ac 1
+Ehin cin 0 in 0 1
+Ehout cout hout out 0 1
+Vhout hout 0 dc 0 ac 1
 
 .control
+* A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
+* whose last point is no operating point.
+optran 1 1 1 0 0 0
+
 * PASS WITHOUT LEAKAGE
 
 * operating point and the sinks' compliance
 op
+* The ideal source holds VDD exactly at a converged point, so 1 mV allows for rounding only.
+let vdd_op = v(vdd)
+print vdd_op
+if abs(vdd_op - vdd_set) < 1m
+else
+  echo "error: VDD is off its set level at the operating point"
+  quit 1
+end
 let vin0 = v(in)
 let vout0 = v(out)
 let ibias_pct = 100*min(max(v(ibias)/0.1, 0), 1)
@@ -34,17 +50,10 @@ if ibias_pct < 99 or irst_pct < 99
 end
 
 * C_F from the held copy
-alter vhin dc = vin0
-alter vhout dc = vout0
 ac lin 1 1meg 1meg
-let cf_ff = imag(i(vhin))/(2*pi*1e6)*1e15
+let cf_ff = imag(i(ehin))/(2*pi*1e6)*1e15
 print cf_ff
 set cfv = "$&cf_ff"
-
-* The held copy's servo integrates the drop it is held at and rails, and an operating point seeded from
-* that state can land tens of mV off on OUT. The circuit is read again after C_F, so the held copy is
-* back at 0 V with its servo at rest before the step.
-reset
 
 * step and rise
 * Steps of at most 1 ns: against 0.1 ns the extracted block at tt reads the same gain error within

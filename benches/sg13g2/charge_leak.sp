@@ -1,6 +1,7 @@
 * charge bench with 10 nA of leakage into IN: C_F at that operating point, the servo's time constant,
 * the step and its rise, and the undershoot over 600 us; its figures are named *_leak
 Vdd vdd 0 {vdd}
+.csparam vdd_set = {vdd}
 
 * CSA WITH ITS DETECTOR, LOAD AND LEAKAGE
 Xdut vdd 0 in out 0 ibias irst csa
@@ -12,20 +13,34 @@ Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
 Ileak 0 in dc 0 ac 0
 
 * SECOND COPY, IN AND OUT HELD AT THE OPERATING POINT
+* The copy follows the first one's IN and OUT, as in charge.sp.
 Xcf vdd 0 cin cout 0 cibias cirst csa
 Bcibias cibias 0 I = 10u*min(max(v(cibias)/0.1, 0), 1)
 Bcirst cirst 0 I = {irst_nominal}*min(max(v(cirst)/0.1, 0), 1)
-Vhin cin 0 dc 0
-Vhout cout 0 dc 0 ac 1
+Ehin cin 0 in 0 1
+Ehout cout hout out 0 1
+Vhout hout 0 dc 0 ac 1
 
 * S, the servo's capacitor, starts at its settled level as a first guess. Without it the operating point
 * with 10 nA fails to converge on the extracted block at ff, and ngspice stops with the servo unsettled.
 .nodeset v(xdut.s)=0.3
 
 .control
+* A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
+* whose last point is no operating point.
+optran 1 1 1 0 0 0
+
 * PASS WITH 10 nA INTO IN
 alter ileak dc = 10n
 op
+* The ideal source holds VDD exactly at a converged point, so 1 mV allows for rounding only.
+let vdd_op_leak = v(vdd)
+print vdd_op_leak
+if abs(vdd_op_leak - vdd_set) < 1m
+else
+  echo "error: VDD is off its set level at the operating point with leakage"
+  quit 1
+end
 let vin0_leak = v(in)
 let vout0_leak = v(out)
 let drop_mv_leak = (v(in) - v(out))*1e3
@@ -38,14 +53,10 @@ if ibias_pct_leak < 99 or irst_pct_leak < 99
 end
 
 * C_F at this operating point
-alter vhin dc = vin0_leak
-alter vhout dc = vout0_leak
 ac lin 1 1meg 1meg
-let cf_ff_leak = imag(i(vhin))/(2*pi*1e6)*1e15
+let cf_ff_leak = imag(i(ehin))/(2*pi*1e6)*1e15
 print cf_ff_leak
 set cfv = "$&cf_ff_leak"
-reset
-alter ileak dc = 10n
 
 * servo and reset time constants: the band pass from a current into IN to OUT, R_F s tau_s over
 * (s^2 tau_F tau_s + s tau_s + 1), whose -3 dB corners are 1/tau_s and 1/tau_F while tau_s >> tau_F
