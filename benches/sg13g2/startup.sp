@@ -1,6 +1,7 @@
-* startup bench, OUT against its operating point 50 us after a 1 us supply ramp; a second pass in the same
-* run with 10 nA into IN, where OUT must settle within 10 servo time constants
+* startup bench, OUT against its operating point 50 us after supply ramps of 1 us to 100 us; a second pass
+* in the same run with 10 nA into IN, where OUT must settle within 10 servo time constants after each ramp
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+.csparam vdd_set = {vdd}
 
 Xdut vdd 0 in out 0 ibias irst csa
 Cdet in 0 5p
@@ -9,9 +10,25 @@ Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
 Ileak 0 in dc 0 ac 0
 
+* S, the servo's capacitor, starts at its settled level with 10 nA as a first guess, as in charge_leak.sp
+.nodeset v(xdut.s)=0.3
+
 .control
+* A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
+* of the ramped supply, which starts at 0 V.
+optran 1 1 1 0 0 0
+set vddv = "$&vdd_set"
+
 * operating point at the full supply and the sinks' compliance there
 op
+* The ideal source holds VDD exactly at a converged point, so 1 mV allows for rounding only.
+let vdd_op = v(vdd)
+print vdd_op
+if abs(vdd_op - vdd_set) < 1m
+else
+  echo "error: VDD is off its set level at the operating point"
+  quit 1
+end
 let out0 = v(out)
 let ibias_pct = 100*min(max(v(ibias)/0.1, 0), 1)
 let irst_pct = 100*min(max(v(irst)/0.1, 0), 1)
@@ -22,38 +39,70 @@ if ibias_pct < 99 or irst_pct < 99
 end
 set out0v = "$&out0"
 
-* ramp from rest; every node starts at 0 V
-tran 10n 51u uic
-meas tran out_end find v(out) at=51u
-meas tran in_end find v(in) at=51u
-meas tran ibias_end find v(ibias) at=51u
-meas tran irst_end find v(irst) at=51u
-let miss_mv = abs(out_end - $out0v)*1e3
+* RAMPS FROM REST
+* Every node starts at 0 V. OUT is read 50 us after the ramp's end, where VDD must have arrived. Steps of
+* at most 100 ns, because the folding node falls by 0.9 V within 0.1 us once IN reaches its level, and
+* with 1 us steps ngspice stopped there on a timestep too small after a 10 us ramp at tt.
+set worstv = 0
+foreach ramp 1 10 20 50 100
+  let ramp_s = $ramp*1e-6
+  set ramp_sv = "$&ramp_s"
+  alter @vdd[pwl] = [ 0 0 $ramp_sv $vddv ]
+  let t_read = ($ramp + 50)*1e-6
+  set t_readv = "$&t_read"
+  tran 10n $t_readv 0 100n uic
+  meas tran vdd_end find v(vdd) at=$t_readv
+  if abs(vdd_end - vdd_set) < 1m
+  else
+    echo "error: VDD is off its set level at the end of the $ramp us ramp"
+    quit 1
+  end
+  meas tran out_end find v(out) at=$t_readv
+  meas tran ibias_end find v(ibias) at=$t_readv
+  meas tran irst_end find v(irst) at=$t_readv
+  let miss_mv = abs(out_end - $out0v)*1e3
+  let miss_mv_r$ramp = miss_mv
+  let ibias_end_pct_r$ramp = 100*min(max(ibias_end/0.1, 0), 1)
+  let irst_end_pct_r$ramp = 100*min(max(irst_end/0.1, 0), 1)
+  print miss_mv_r$ramp ibias_end_pct_r$ramp irst_end_pct_r$ramp
+  if ibias_end_pct_r$ramp < 99 or irst_end_pct_r$ramp < 99
+    echo "error: a bias sink delivers under 99 % of its current at the end of the $ramp us ramp"
+    quit 1
+  end
+  if miss_mv > $worstv
+    set worstv = "$&miss_mv"
+  end
+  if $ramp = 1
+    set miss1v = "$&miss_mv"
+  end
+end
 let settled = 0
-if miss_mv < 20
+if $miss1v < 20
   let settled = 1
 end
-let ibias_end_pct = 100*min(max(ibias_end/0.1, 0), 1)
-let irst_end_pct = 100*min(max(irst_end/0.1, 0), 1)
-print miss_mv ibias_end_pct irst_end_pct
-if ibias_end_pct < 99 or irst_end_pct < 99
-  echo "error: a bias sink delivers under 99 % of its current at the end of start-up"
-  quit 1
-end
-print settled
+let ramp_miss_mv = $worstv
+print settled ramp_miss_mv
 
 * PASS WITH 10 nA INTO IN
-alter ileak dc = 10n
-op
-let out0_leak = v(out)
-let ibias_pct_leak = 100*min(max(v(ibias)/0.1, 0), 1)
-let irst_pct_leak = 100*min(max(v(irst)/0.1, 0), 1)
+* The operating point is reached by sweeping the leakage up from 0, which converges at every step.
+dc ileak 0 10n 1n
+let vdd_op_leak = v(vdd)[10]
+print vdd_op_leak
+if abs(vdd_op_leak - vdd_set) < 1m
+else
+  echo "error: VDD is off its set level at the operating point with leakage"
+  quit 1
+end
+let out0_leak = v(out)[10]
+let ibias_pct_leak = 100*min(max(v(ibias)[10]/0.1, 0), 1)
+let irst_pct_leak = 100*min(max(v(irst)[10]/0.1, 0), 1)
 print out0_leak ibias_pct_leak irst_pct_leak
 if ibias_pct_leak < 99 or irst_pct_leak < 99
   echo "error: a bias sink delivers under 99 % of its current at the operating point with leakage"
   quit 1
 end
 set out0v = "$&out0_leak"
+alter ileak dc = 10n
 
 * the servo's time constant at this operating point, from the low corner of the band pass IN to OUT
 alter @ileak[acmag] = 1
@@ -65,29 +114,42 @@ set zcornerv = "$&zcorner"
 meas ac f_servo when zout=$zcornerv rise=1
 let servo_tau_us_leak = 1e6/(2*pi*f_servo)
 print servo_tau_us_leak
+set servo_tauv = "$&servo_tau_us_leak"
 alter @ileak[acmag] = 0
 
-* ramp from rest with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off.
-* Steps of at most 100 ns, because the folding node falls by 0.9 V within 0.1 us once IN reaches its
-* level, and at 300 ns ngspice stopped there on a timestep too small at ff.
-let t_end = 1e-6 + 10*servo_tau_us_leak*1e-6
-set t_endv = "$&t_end"
-tran 10n $t_endv 0 100n uic
-meas tran out_end_leak find v(out) at=$t_endv
-meas tran ibias_end_leak find v(ibias) at=$t_endv
-meas tran irst_end_leak find v(irst) at=$t_endv
-let miss_mv_leak = abs(out_end_leak - $out0v)*1e3
-let settled_leak = 0
-if miss_mv_leak < 20
-  let settled_leak = 1
+* Ramps with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off. Steps of
+* at most 100 ns as above, where 300 ns stopped on a timestep too small at ff.
+set settled_leakv = 1
+foreach ramp 1 100
+  let ramp_s = $ramp*1e-6
+  set ramp_sv = "$&ramp_s"
+  alter @vdd[pwl] = [ 0 0 $ramp_sv $vddv ]
+  let t_read = $ramp*1e-6 + 10*$servo_tauv*1e-6
+  set t_readv = "$&t_read"
+  tran 10n $t_readv 0 100n uic
+  meas tran vdd_end_leak find v(vdd) at=$t_readv
+  if abs(vdd_end_leak - vdd_set) < 1m
+  else
+    echo "error: VDD is off its set level at the end of the $ramp us ramp"
+    quit 1
+  end
+  meas tran out_end_leak find v(out) at=$t_readv
+  meas tran ibias_end_leak find v(ibias) at=$t_readv
+  meas tran irst_end_leak find v(irst) at=$t_readv
+  let miss_mv_leak_r$ramp = abs(out_end_leak - $out0v)*1e3
+  let ibias_end_pct_leak_r$ramp = 100*min(max(ibias_end_leak/0.1, 0), 1)
+  let irst_end_pct_leak_r$ramp = 100*min(max(irst_end_leak/0.1, 0), 1)
+  print miss_mv_leak_r$ramp ibias_end_pct_leak_r$ramp irst_end_pct_leak_r$ramp
+  if ibias_end_pct_leak_r$ramp < 99 or irst_end_pct_leak_r$ramp < 99
+    echo "error: a bias sink delivers under 99 % of its current at the end of the $ramp us ramp with leakage"
+    quit 1
+  end
+  if miss_mv_leak_r$ramp < 20
+  else
+    set settled_leakv = 0
+  end
 end
-let ibias_end_pct_leak = 100*min(max(ibias_end_leak/0.1, 0), 1)
-let irst_end_pct_leak = 100*min(max(irst_end_leak/0.1, 0), 1)
-print miss_mv_leak ibias_end_pct_leak irst_end_pct_leak
-if ibias_end_pct_leak < 99 or irst_end_pct_leak < 99
-  echo "error: a bias sink delivers under 99 % of its current at the end of start-up with leakage"
-  quit 1
-end
+let settled_leak = $settled_leakv
 print settled_leak
 .endc
 .end
