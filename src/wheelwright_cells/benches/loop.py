@@ -4,7 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +28,11 @@ SWEEP = "dec 40 1 10g"
 MIDDLEBROOK_TOLERANCE_DB = 0.5
 OPEN_LOOP_TOLERANCE_DB = 1.0
 BENCH_NODES = {"vdd": "vdd", "vss": "0", "in": "in", "out": "out", "inj": "inj", "ibias": "ibias", "irst": "irst"}
+SUPPLY_TOLERANCE_V = 1e-3                # the ideal source holds VDD exactly at a converged point
+
+# A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
+# whose last point is no operating point.
+NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
 
 SCALES = {"meg": 1e6, "mil": 25.4e-6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -366,6 +371,7 @@ class Setup:
     ports: list         # its ports, the amplifier side of OUT last
     irst: float
     environment: dict   # of every ngspice run
+    guesses: dict = field(default_factory=dict)     # inner net -> first guess at the operating point, V
 
 
 def surroundings(setup):
@@ -395,7 +401,7 @@ def surroundings(setup):
 
 
 def operating_point(tail=""):
-    names = {"ibias_pin_v": "v(ibias)", "ibias_delivered_a": "i(vibias)",
+    names = {"vdd_at_op": "v(vdd)", "ibias_pin_v": "v(ibias)", "ibias_delivered_a": "i(vibias)",
              "irst_pin_v": "v(irst)", "irst_delivered_a": "i(virst)"}
     return ["op", *(f"let {name}{tail} = {value}" for name, value in names.items()),
             *(f"print {name}{tail}" for name in names)]
@@ -405,6 +411,10 @@ OPERATING_POINT = operating_point()
 LEAKAGE = 10e-9                          # A into IN for the second pass
 
 
+def nodesets(guesses):
+    return [f".nodeset v(xdut.{net.lower()})={value:g}" for net, value in guesses.items()]
+
+
 def deck(setup, title, probe, control):
     return "\n".join([
         f"* {title}",
@@ -412,7 +422,9 @@ def deck(setup, title, probe, control):
         f'.include "{setup.dut}"',
         *surroundings(setup),
         *probe,
+        *nodesets(setup.guesses),
         ".control",
+        NO_TRANSIENT_OP,
         "set wr_singlescale",
         "set wr_vecnames",
         *OPERATING_POINT,
@@ -495,6 +507,26 @@ def sinks(log, tail=""):
     }
 
 
+def supply_level(environment):
+    text = required(environment, "SIGNOFF_VDD")
+    try:
+        return spice_number(text)
+    except (NetlistError, ValueError):
+        raise BenchError(f"SIGNOFF_VDD reads {text!r}, not a voltage") from None
+
+
+def check_supply(log, vdd, tail=""):
+    """v(VDD) as printed at the operating point, which must sit within SUPPLY_TOLERANCE_V of vdd."""
+    try:
+        value = printed(log, f"vdd_at_op{tail}")
+    except (SimulationError, ValueError) as error:
+        raise BenchError(f"v(VDD) at the operating point is not read: {error}") from None
+    if abs(value - vdd) > SUPPLY_TOLERANCE_V:
+        raise BenchError(f"v(VDD) at the operating point{' with leakage' if tail else ''} is {value:.6g} V, "
+                         f"not {vdd:g} V, so ngspice stopped off the operating point")
+    return value
+
+
 def check_sinks(figures, irst):
     for pin, delivered, nominal in (("IBIAS", figures["ibias_ua"] * 1e-6, IBIAS_NOMINAL),
                                     ("IRST", figures["irst_na"] * 1e-9, irst)):
@@ -547,6 +579,7 @@ def tian(setup, folder, leakage=False):
     log = simulate(folder, "tian", deck(setup, title, probe, control), setup.environment)
     passes = []
     for tail in tails:
+        check_supply(log, supply_level(setup.environment), tail)
         frequency, voltage_run = columns(folder / f"voltage_run{tail}.txt", ["v(out)", "i(vprobe)"])
         _, current_run = columns(folder / f"current_run{tail}.txt", ["v(out)", "i(vprobe)"])
         passes.append((sinks(log, tail), frequency, tian_gain(voltage_run, current_run)))
@@ -570,6 +603,7 @@ def middlebrook(setup, folder):
     ]
     title = "loop gain, Middlebrook double injection at the split of OUT"
     log = simulate(folder, "middlebrook", deck(setup, title, probe, control), setup.environment)
+    check_supply(log, supply_level(setup.environment))
     frequency, voltage_run = columns(folder / "voltage_run.txt", ["v(out)", "v(out_amp)"])
     _, current_run = columns(folder / "current_run.txt", ["i(vsense_amplifier)", "i(vsense_feedback)"])
     return sinks(log), frequency, middlebrook_gain(voltage_run, current_run)
@@ -580,6 +614,7 @@ def open_loop(setup, folder):
     control = [f"ac {SWEEP}", "wrdata open_loop.txt v(out) v(out_amp)"]
     title = "open loop, DC-preserving break at the split of OUT"
     log = simulate(folder, "open_loop", deck(setup, title, probe, control), setup.environment)
+    check_supply(log, supply_level(setup.environment))
     frequency, (forward, returned) = columns(folder / "open_loop.txt", ["v(out)", "v(out_amp)"])
     return sinks(log), frequency, -returned / forward
 
@@ -647,7 +682,18 @@ def prepare(environment, cell):
     dut = folder / "dut.spice"
     dut.write_text(text)
     (folder / "split.txt").write_text(describe(split, ports[-1]))
-    return folder, Setup(header.resolve(), dut.resolve(), name, ports, irst, dict(environment))
+    return folder, Setup(header.resolve(), dut.resolve(), name, ports, irst, dict(environment),
+                         first_guess(netlist.cell))
+
+
+def first_guess(cell):
+    """The servo's capacitor S at its settled level with leakage, where the block has a servo."""
+    from wheelwright_cells.benches import servo
+    try:
+        found = servo.find_servo(cell)
+    except servo.NetlistError:
+        return {}
+    return {found.gate: servo.FIRST_GUESS_V}
 
 
 def run(arguments, environment):

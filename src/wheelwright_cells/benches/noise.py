@@ -198,6 +198,7 @@ def suffix(leak):
 def operating_point(bench, leak):
     tail = suffix(leak)
     values = {
+        f"vdd_at_op{tail}": "v(vdd)",
         f"ibias_pin_v{tail}": "v(ibias)",
         f"ibias_delivered_a{tail}": "i(vibias)",
         f"irst_pin_v{tail}": "v(irst)",
@@ -281,6 +282,7 @@ def deck(bench):
         f'.include "{setup.dut}"',
         *surroundings[:-1],
         " ".join(["Xdut", *nodes, setup.cell]),
+        *loop.nodesets(setup.guesses),
         charge_source("in"),
     ]
     for role, members in groups(bench.devices).items():
@@ -291,7 +293,7 @@ def deck(bench):
         lines += [f"Rshot in 0 {OPEN:g}", "Gshot in 0 in 0 0"]
     lines += shaper_lines("out")
 
-    control = ["set wr_singlescale", "set wr_vecnames", *analyses(bench, False)]
+    control = [loop.NO_TRANSIENT_OP, "set wr_singlescale", "set wr_vecnames", *analyses(bench, False)]
     if bench.leakage:
         resistance = bench.shot_resistance
         control += [
@@ -594,7 +596,8 @@ def prepare(environment, cell, leakage):
     text, name, all_ports = exposed(netlist, inner)
     dut = folder / "dut.spice"
     dut.write_text(text)
-    setup = loop.Setup(header.resolve(), dut.resolve(), name, all_ports, irst, dict(environment))
+    setup = loop.Setup(header.resolve(), dut.resolve(), name, all_ports, irst, dict(environment),
+                       loop.first_guess(netlist.cell))
     return folder, Bench(setup, devices, nodes, inner, leakage, temperature(headers, environment))
 
 
@@ -602,6 +605,9 @@ def run(arguments, environment):
     folder, bench = prepare(environment, arguments.cell, arguments.leakage)
     log = simulate(folder, deck(bench), bench.setup.environment)
     passes = [False, True] if arguments.leakage else [False]
+    vdd = loop.supply_level(bench.setup.environment)
+    for leak in passes:
+        loop.check_supply(log, vdd, suffix(leak))
     printed = {}
     for leak in passes:
         for name, number in figures(bench, folder, log, leak).items():

@@ -140,6 +140,7 @@ def deck(header, netlist, cell, servo, irst):
         " ".join(["Xdut", *nodes, cell.name]),
         f".nodeset v(xdut.{servo.gate.lower()})={FIRST_GUESS_V}",
         ".control",
+        loop.NO_TRANSIENT_OP,
         f"alter ileak dc = {LEAKAGE:.6g}",
         "op",
         "let vdd_at_op = v(vdd)",
@@ -169,10 +170,7 @@ def run(arguments, environment):
     log = loop.simulate(folder / "servo", "servo", deck(header.resolve(), source.resolve(), netlist.cell, servo, irst),
                         dict(environment))
 
-    vdd = loop.spice_number(loop.required(environment, "SIGNOFF_VDD"))
-    at_op = loop.printed(log, "vdd_at_op")
-    if abs(at_op - vdd) > 1e-6:
-        raise BenchError(f"v(VDD) at the operating point is {at_op:.4g} V, not {vdd:g} V")
+    loop.check_supply(log, loop.supply_level(environment))
 
     def value(path, quantity):
         return loop.printed(log, f"@{path}[{quantity}]")
