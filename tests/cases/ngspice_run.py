@@ -29,8 +29,8 @@ def read_figures(log, names):
 
 # KIT AND SIMULATOR
 
-def simulate(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=()):
-    """One ngspice run at tt, 27 C and 1.2 V in its own folder, with the header signoff writes."""
+def run_deck(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=()):
+    """One ngspice run at tt, 27 C and 1.2 V in its own folder, with the header signoff writes; exit code and log."""
     folder.mkdir()
     init = (models / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
@@ -53,8 +53,14 @@ def simulate(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib m
     )
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
+    return result.returncode, log
+
+
+def simulate(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=()):
+    """As run_deck, for a run that must succeed; its log."""
+    code, log = run_deck(folder, deck, models, ngspice, cells, library, extra)
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    assert result.returncode == 0 and not errors, f"ngspice failed in {folder}:\n{log[-2000:]}"
+    assert code == 0 and not errors, f"ngspice failed in {folder}:\n{log[-2000:]}"
     return log
 
 
