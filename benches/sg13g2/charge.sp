@@ -22,6 +22,10 @@ Ehin cin 0 in 0 1
 Ehout cout hout out 0 1
 Vhout hout 0 dc 0 ac 1
 
+* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
+* chain between them far off and gmin and source stepping fail.
+.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(xcf.bn)=0.33 v(xcf.bnf)=0.33
+
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
 * whose last point is no operating point.

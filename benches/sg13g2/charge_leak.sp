@@ -23,7 +23,10 @@ Vhout hout 0 dc 0 ac 1
 
 * S, the servo's capacitor, starts at its settled level as a first guess. Without it the operating point
 * with 10 nA fails to converge on the extracted block at ff, and ngspice stops with the servo unsettled.
-.nodeset v(xdut.s)=0.3
+.nodeset v(xdut.s)=0.3 v(xcf.s)=0.3
+* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
+* chain between them far off and gmin and source stepping fail.
+.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(xcf.bn)=0.33 v(xcf.bnf)=0.33
 
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient

@@ -12,6 +12,9 @@ Ileak 0 in dc 0 ac 0
 
 * S, the servo's capacitor, starts at its settled level with 10 nA as a first guess, as in charge_leak.sp
 .nodeset v(xdut.s)=0.3
+* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
+* chain between them far off and gmin and source stepping fail.
+.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33
 
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
@@ -117,8 +120,10 @@ print servo_tau_us_leak
 set servo_tauv = "$&servo_tau_us_leak"
 alter @ileak[acmag] = 0
 
-* Ramps with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off. Steps of
-* at most 100 ns as above, where 300 ns stopped on a timestep too small at ff.
+* Ramps with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off. These run
+* for ten servo time constants, about 8 ms, so they take Gear integration and steps of up to 300 ns. With
+* the trapezoidal rule, 300 ns stopped on a timestep too small at ff, and Gear with 1 us at slow-cold.
+option method=gear maxord=2 trtol=1
 set settled_leakv = 1
 foreach ramp 1 100
   let ramp_s = $ramp*1e-6
@@ -126,7 +131,7 @@ foreach ramp 1 100
   alter @vdd[pwl] = [ 0 0 $ramp_sv $vddv ]
   let t_read = $ramp*1e-6 + 10*$servo_tauv*1e-6
   set t_readv = "$&t_read"
-  tran 10n $t_readv 0 100n uic
+  tran 10n $t_readv 0 300n uic
   meas tran vdd_end_leak find v(vdd) at=$t_readv
   if abs(vdd_end_leak - vdd_set) < 1m
   else

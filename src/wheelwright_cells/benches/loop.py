@@ -686,14 +686,22 @@ def prepare(environment, cell):
                          first_guess(netlist.cell))
 
 
+# Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh chain
+# between them far off and gmin and source stepping fail.
+FILTER_GUESS_V = 0.33        # BN and BNF lie at 0.31 V to 0.35 V over the corners
+FILTER_NETS = ("bn", "bnf")
+
+
 def first_guess(cell):
-    """The servo's capacitor S at its settled level with leakage, where the block has a servo."""
+    """The servo's capacitor S at its settled level with leakage, and the filter's ends, where the block has them."""
     from wheelwright_cells.benches import servo
+    nets = {node.lower() for element in cell.elements for node in element.nodes}
+    guesses = {net: FILTER_GUESS_V for net in FILTER_NETS if net in nets}
     try:
         found = servo.find_servo(cell)
     except servo.NetlistError:
-        return {}
-    return {found.gate: servo.FIRST_GUESS_V}
+        return guesses
+    return {**guesses, found.gate: servo.FIRST_GUESS_V}
 
 
 def run(arguments, environment):

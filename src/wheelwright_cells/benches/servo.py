@@ -138,7 +138,7 @@ def deck(header, netlist, cell, servo, irst):
         f'.include "{netlist}"',
         *surroundings[:-1],
         " ".join(["Xdut", *nodes, cell.name]),
-        f".nodeset v(xdut.{servo.gate.lower()})={FIRST_GUESS_V}",
+        *loop.nodesets({**loop.first_guess(cell), servo.gate: FIRST_GUESS_V}),
         ".control",
         loop.NO_TRANSIENT_OP,
         f"alter ileak dc = {LEAKAGE:.6g}",

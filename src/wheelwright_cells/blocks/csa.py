@@ -70,7 +70,7 @@ class Csa:
         roles = [d.role for d in self.devices]
         if len(set(roles)) != len(roles):
             raise RuleError(f"device names repeat: {roles}")
-        nets = set(PORTS) | {"X", "GC", "Y", "BN", "BNF", "BP2", "R", "W", "S", "ST", "SA", "TD"} | set(self.stack_nets)
+        nets = set(PORTS) | {"X", "GC", "Y", "BN", "BNF", "BP2", "R", "W", "S", "ST", "SA", "TD", "UD", "V", "G"} | set(self.stack_nets)
         for device in self.devices:
             if not isinstance(device.mos, (Mos, Series)):
                 raise RuleError(f"{device.role} is not a Mos or a Series")
@@ -128,8 +128,8 @@ class Csa:
             floorplan.Band(parts(("MIN", "RST", "SX", "SA", "SB", "SK", "CASN", "AUX", "SINK"), "up"),
                            parts(("CASP", "SRCP", "AUXL", "BP", "BPN"), "down"),
                            first=("IN", "VSS"), last=("VDD", "OUT")),
-            floorplan.Band(parts(("REP", "MINR", "RSINK", "BN", "BP2N", "BP2", "SU", "WD", "TN", "TD"), "up")
-                           + [filter_part], parts(("CW",), "down")),
+            floorplan.Band(parts(("REP", "MINR", "RSINK", "BN", "BP2N", "BP2", "SU", "UA", "UB", "UN", "UO", "TN", "TD"), "up")
+                           + [filter_part], parts(("UP", "UM", "UW", "UL", "UK"), "down")),
             floorplan.Band(parts(("ST", "SLA1", "SLA2"), "up"), parts(("SLA3", "SLA4", "SLB1"), "down")),
             floorplan.Band(parts(("SLB2", "SLB3", "SLB4"), "up"), []),
         ]
@@ -156,7 +156,7 @@ def csa_sg13g2():
     devices = (
         # input and folding node
         Device("MIN", mos("p", 10, 0.5, 20), "X", "IN", "VDD"),
-        Device("SINK", mos("n", 6, 2, 45), "X", "BNF", "VSS"),
+        Device("SINK", mos("n", 6, 4, 48), "X", "BNF", "VSS"),
         Device("CASN", mos("n", 5, 0.5, 4), "OUT", "GC", "X"),
 
         # auxiliary amplifier of the regulated cascode
@@ -171,21 +171,32 @@ def csa_sg13g2():
         Device("RST", mos("p", 2, 10, 1), "IN", "IRST", "OUT"),
         Device("REP", mos("p", 10, 1, 1), "IRST", "IRST", "R"),
         Device("MINR", mos("p", 4.1, 0.5, 1), "R", "R", "VDD"),
-        Device("RSINK", mos("n", 4.5, 2, 1), "R", "BN", "VSS"),
+        Device("RSINK", mos("n", 4.8, 4, 1), "R", "BNF", "VSS"),
 
         # bias from IBIAS
         Device("BP", mos("p", 8, 1, 16), "IBIAS", "IBIAS", "VDD"),
         Device("BPN", mos("p", 8, 1, 16), "BN", "IBIAS", "VDD"),
-        Device("BN", mos("n", 6, 2, 2), "BN", "BN", "VSS"),
-        Device("BP2N", mos("n", 2.5, 2, 1), "BP2", "BN", "VSS"),
+        Device("BN", mos("n", 6, 4, 2), "BN", "BN", "VSS"),
+        Device("BP2N", mos("n", 2.5, 4, 1), "BP2", "BN", "VSS"),
         Device("BP2", mos("p", 1, 1, 1), "BP2", "BP2", "VDD"),
 
 
-        # power-on bypass of the filter: the supply's ramp couples W high, SU joins BNF to BN until WD has
-        # drained W, so the sink is biased before the reset has charged IN, which can then not overshoot
-        Device("SU", mos("n", 2, 0.5, 1), "BN", "W", "BNF"),
-        Device("CW", mos("p", 10, 10, 8), "W", "VDD", "W", body="W"),
-        Device("WD", mos("n", 0.5, 10, 1), "W", "BN", "VSS"),
+        # power-on bypass of the filter: SU joins BNF to BN while UA, on BNF, carries less than UM's five
+        # sevenths of UB's current on BN. It lets go 13 mV to 27 mV below BN, past SINK's gate leakage
+        # through the filter (2 mV to 11 mV), on any ramp. UW holds W at about 0.5 pF, because W's noise
+        # otherwise reaches BNF through UA's gate-drain capacitance. Two inverters put SU's gate G at VSS
+        # once released, so SU is off by its whole V_GS and the loop through BNF has no gain at the
+        # operating point, where with G on W it was near unity at ff and the operating point failed.
+        Device("SU", mos("n", 2, 0.5, 1), "BN", "G", "BNF"),
+        Device("UA", mos("n", 1, 10, 1), "W", "BNF", "VSS"),
+        Device("UB", mos("n", 1, 10, 1), "UD", "BN", "VSS"),
+        Device("UP", mos("p", 1, 10, 7), "UD", "UD", "VDD"),
+        Device("UM", mos("p", 1, 10, 5), "W", "UD", "VDD"),
+        Device("UW", mos("p", 4, 4, 4), "VDD", "W", "VDD"),
+        Device("UN", mos("n", 1, 10, 1), "V", "W", "VSS"),
+        Device("UL", mos("p", 1, 10, 1), "V", "UD", "VDD"),
+        Device("UO", mos("n", 1, 1, 1), "G", "V", "VSS"),
+        Device("UK", mos("p", 1, 10, 1), "G", "UD", "VDD"),
 
         # leakage servo: PMOS pair at about 0.1 nA, its tail mirrored from BN through TD, NMOS stack loads
         Device("TN", mos("n", 0.3, 10, 1), "TD", "BN", "VSS"),
@@ -205,7 +216,7 @@ def csa_sg13g2():
     # gate pulls the sink and costs charge gain. The listed order puts C_F's bottom strap next to VSS.
     capacitors = MimArray(kit, 6.4 * um, (("cinj", 1), ("cbn", 59), ("cs", 128), ("cf", 8)),
                           inward=("cinj", "cf", "cs", "cbn"))
-    bias_filter = Resistor(kit, 0.5 * um, 15 * um, 20)
+    bias_filter = Resistor(kit, 0.5 * um, 135 * um, 30)
     return Csa(kit, devices, capacitors, irst=25 * ureg.nanoampere, bias_filter=bias_filter)
 
 

@@ -20,8 +20,9 @@ START_CURRENT = 0.3e-6         # least reset current at ss after the ramp, A
 UNIT_AREA = 1.5e-15            # cmim per um2 and per um of edge at tt, from the kit's cmim_core
 UNIT_EDGE = 40e-18
 # devices that are not meant to be saturated: the reset in triode, and the power-on bypass, whose switch
-# and drain sit at zero V_DS and whose capacitor is a MOS with its channel on one node
-TRIODE = {"RST", "SU", "WD", "CW"}
+# sits at zero V_DS, whose sensing device on BNF holds W near VSS once the bypass has let go, whose
+# capacitor on W is a PMOS with its channel on VDD, and whose two inverters rest at the rails
+TRIODE = {"RST", "SU", "UA", "UW", "UN", "UL", "UO", "UK"}
 # The leakage servo runs at about 0.1 nA in weak inversion. Each load is sixteen 0.3/10 um devices in series,
 # four to a Series, so no member is saturated alone; the diode side sits at V_DS = V_GS. TD is a diode at
 # 50 nA, SX the acquisition device, off while the servo is in its range. None is judged by the margin.
