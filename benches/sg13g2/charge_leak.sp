@@ -18,12 +18,15 @@ Xcf vdd 0 cin cout 0 cibias cirst csa
 Bcibias cibias 0 I = 10u*min(max(v(cibias)/0.1, 0), 1)
 Bcirst cirst 0 I = {irst_nominal}*min(max(v(cirst)/0.1, 0), 1)
 Ehin cin 0 in 0 1
+* The copy's servo capacitor follows the first one's too. With IN and OUT held, the copy's S is an
+* integrator with no loop around it, and the operating point of the extracted block at ff failed.
+Ehs xcf.s 0 xdut.s 0 1
 Ehout cout hout out 0 1
 Vhout hout 0 dc 0 ac 1
 
 * S, the servo's capacitor, starts at its settled level as a first guess. Without it the operating point
 * with 10 nA fails to converge on the extracted block at ff, and ngspice stops with the servo unsettled.
-.nodeset v(xdut.s)=0.3 v(xcf.s)=0.3
+.nodeset v(xdut.s)=0.3
 * Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
 * chain between them far off and gmin and source stepping fail.
 .nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(xcf.bn)=0.33 v(xcf.bnf)=0.33

@@ -181,17 +181,17 @@ def csa_sg13g2():
         Device("BP2", mos("p", 1, 1, 1), "BP2", "BP2", "VDD"),
 
 
-        # power-on bypass of the filter: SU joins BNF to BN while UA, on BNF, carries less than UM's five
-        # sevenths of UB's current on BN. It lets go 13 mV to 27 mV below BN, past SINK's gate leakage
-        # through the filter (2 mV to 11 mV), on any ramp. UW holds W at about 0.5 pF, because W's noise
+        # power-on bypass of the filter: SU joins BNF to BN while UA, on BNF, carries less than UM's two
+        # thirds of UB's current on BN. It lets go 14 mV to 31 mV below BN, past SINK's gate leakage
+        # through the filter (2 mV to 12 mV), on any ramp. UW holds W at about 0.5 pF, because W's noise
         # otherwise reaches BNF through UA's gate-drain capacitance. Two inverters put SU's gate G at VSS
         # once released, so SU is off by its whole V_GS and the loop through BNF has no gain at the
         # operating point, where with G on W it was near unity at ff and the operating point failed.
         Device("SU", mos("n", 2, 0.5, 1), "BN", "G", "BNF"),
         Device("UA", mos("n", 1, 10, 1), "W", "BNF", "VSS"),
         Device("UB", mos("n", 1, 10, 1), "UD", "BN", "VSS"),
-        Device("UP", mos("p", 1, 10, 7), "UD", "UD", "VDD"),
-        Device("UM", mos("p", 1, 10, 5), "W", "UD", "VDD"),
+        Device("UP", mos("p", 1, 10, 3), "UD", "UD", "VDD"),
+        Device("UM", mos("p", 1, 10, 2), "W", "UD", "VDD"),
         Device("UW", mos("p", 4, 4, 4), "VDD", "W", "VDD"),
         Device("UN", mos("n", 1, 10, 1), "V", "W", "VSS"),
         Device("UL", mos("p", 1, 10, 1), "V", "UD", "VDD"),
