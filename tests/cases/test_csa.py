@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from ngspice_run import committed
 from wheelwright_cells.blocks.csa import PORTS, Csa, Device, csa_sg13g2
 from wheelwright_cells.netlist import subckt_ports
 from wheelwright_cells.primitives import RuleError
@@ -68,7 +69,80 @@ def test_sink_gate_behind_the_filter():
     filter_units = [l for l in block.spice().splitlines() if l.startswith("XCBN")]
     assert len(filter_units) == 59 and all(l.split()[1:3] == ["BNF", "VSS"] for l in filter_units)
     lines = [l for l in block.spice().splitlines() if l.startswith("XRBN")]
-    assert len(lines) == 20 and lines[0].split()[1] == "BN" and lines[-1].split()[2] == "BNF"
+    assert len(lines) == 30 and lines[0].split()[1] == "BN" and lines[-1].split()[2] == "BNF"
+    assert all("rhigh w=0.5u l=135u b=0" in l for l in lines)
+
+
+def kit_parameter(text, name):
+    found = re.findall(rf"^\s*\+?\s*(?:\.param\s+)?{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    assert len(found) == 1, f"{name} is set {len(found)} times in the kit's section, not once"
+    return found[0]
+
+
+def kit_section(path, start, end):
+    assert path.is_file(), f"{path} is missing from the kit"
+    found = re.search(rf"^{start}$(.*?)^{end}", path.read_text(), re.MULTILINE | re.DOTALL)
+    assert found, f"{start} is missing from {path}"
+    return found[1]
+
+
+def filter_resistance(models, corner):
+    """R of the bias filter by hand: rsh L / (W - 0.04 um) per segment, plus rz = 80e-6 / W at each end."""
+    rhigh = kit_section(models / "models/resistors_mod.lib", r"\.subckt rhigh 1 2 bn", r"\.ends rhigh")
+    assert kit_parameter(rhigh, "weff") == "w-0.04e-6"
+    assert kit_parameter(rhigh, "leff") == "(b+1)*l+(2/kappa*weff+ps)*b"
+    assert kit_parameter(rhigh, "rz").startswith("rzspec/w")
+    rz_spec = float(kit_parameter(rhigh, "rzspec"))
+    corners = kit_section(models / "models/cornerRES.lib", rf"\.LIB {corner}", rf"\.ENDL {corner}")
+    sheet = float(kit_parameter(corners, "rsh_rhigh"))
+
+    resistor = csa_sg13g2().bias_filter
+    width, length = resistor.width_nm * 1e-9, resistor.length_nm * 1e-9
+    return resistor.segments * (sheet * length / (width - 0.04e-6) + 2 * rz_spec / width)
+
+
+def test_filter_resistance_at_typical(models):
+    # The limit holds at typical only. At res_bcs (1020 ohm/sq) the same chain reads 8.99 MOhm.
+    assert filter_resistance(models, "res_typ") >= 10e6
+
+
+def test_sink_and_its_mirror_share_one_length():
+    block = csa_sg13g2()
+    lengths = {role: block.device(role).mos.length_nm for role in ("SINK", "BN", "BP2N", "RSINK")}
+    assert set(lengths.values()) == {4000}, lengths
+    assert block.device("RSINK").gate == block.device("SINK").gate == "BNF"
+
+
+# POWER-ON BYPASS
+def test_bypass_gate_driven_through_two_inverters():
+    block = csa_sg13g2()
+    assert block.device("SU").gate == "G" and {block.device("SU").drain, block.device("SU").source} == {"BN", "BNF"}
+    for low, high, gate, output in (("UN", "UL", "W", "V"), ("UO", "UK", "V", "G")):
+        pull_down, pull_up = block.device(low), block.device(high)
+        assert (pull_down.mos.polarity, pull_down.gate, pull_down.drain, pull_down.source) == ("n", gate, output, "VSS")
+        assert (pull_up.mos.polarity, pull_up.drain, pull_up.source) == ("p", output, "VDD")
+    driven = {d.role for d in block.devices if "G" in (d.drain, d.source)}
+    assert driven == {"UO", "UK"}
+
+
+def test_timed_bypass_is_gone():
+    block = csa_sg13g2()
+    assert {"CW", "WD"}.isdisjoint(d.role for d in block.devices)
+    assert [d.role for d in block.devices if d.well == "W"] == []
+    capacitors = [d.role for d in block.devices if d.drain == d.source and "VDD" in (d.drain, d.gate)]
+    assert capacitors == ["UW"] and block.device("UW").gate == "W" and block.device("UW").well == "VDD"
+    for line in device_lines(committed("csa")):
+        words = line.split()
+        assert not (words[5] in ("sg13_lv_pmos", "sg13_lv_nmos") and words[4] == "W"), line
+
+
+def test_comparator_mirror_is_five_to_seven():
+    block = csa_sg13g2()
+    mirror, diode = block.device("UM"), block.device("UP")
+    assert (mirror.gate, mirror.drain, diode.gate, diode.drain) == ("UD", "W", "UD", "UD")
+    assert (mirror.mos.width_nm, mirror.mos.length_nm) == (diode.mos.width_nm, diode.mos.length_nm)
+    assert (mirror.mos.fingers, diode.mos.fingers) == (5, 7)
+    assert block.device("UA").gate == "BNF" and block.device("UB").gate == "BN"
 
 
 def test_irst_is_stated():
