@@ -29,8 +29,9 @@ def read_figures(log, names):
 
 # KIT AND SIMULATOR
 
-def run_deck(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=()):
-    """One ngspice run at tt, 27 C and 1.2 V in its own folder, with the header signoff writes; exit code and log."""
+def run_deck(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=(), temp=27, vdd=1.2,
+             timeout=None):
+    """One ngspice run, at tt, 27 C and 1.2 V unless told, in its own folder with the header signoff writes; exit code and log."""
     folder.mkdir()
     init = (models / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
@@ -41,24 +42,25 @@ def run_deck(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib m
         title,
         f".lib {models}/models/{library}",
         *extra,
-        ".temp 27",
-        ".param vdd=1.2",
+        f".temp {temp}",
+        f".param vdd={vdd}",
         ".include cells.spice",
     ]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
 
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(
-        [ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True
+        [ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout
     )
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     return result.returncode, log
 
 
-def simulate(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=()):
+def simulate(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib mos_tt", extra=(), temp=27, vdd=1.2,
+             timeout=None):
     """As run_deck, for a run that must succeed; its log."""
-    code, log = run_deck(folder, deck, models, ngspice, cells, library, extra)
+    code, log = run_deck(folder, deck, models, ngspice, cells, library, extra, temp, vdd, timeout)
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     assert code == 0 and not errors, f"ngspice failed in {folder}:\n{log[-2000:]}"
     return log
