@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,6 +9,7 @@ from ngspice_run import committed, read_figures, simulate
 ROOT = Path(__file__).parents[2]
 STARTUP = ROOT / "benches/sg13g2/startup.sp"
 BIAS = ROOT / "benches/sg13g2/csa_bias.spice"
+FAULTS = ROOT / "tests/faults"
 TIMEOUT_S = 300
 
 # MOS section, passive corner, temperature in C, supply in V
@@ -111,3 +114,77 @@ def test_bypass_off_at_the_operating_point(bypass_figures):
 
 def test_bypass_lets_go_with_margin(bypass_figures):
     assert bypass_figures["trip_mv"] >= 4, bypass_figures
+
+
+# START-UP AFTER ONE RAMP
+
+def startup_deck(steps):
+    """One 20 us ramp from rest and OUT 50 us after its end against the operating point, once per step limit."""
+    control = [
+        ".control",
+        "optran 1 1 1 0 0 0",
+        "op",
+        "let vdd_op = v(vdd)",
+        "let ibias_pct = 100*min(max(v(ibias)/0.1, 0), 1)",
+        "let irst_pct = 100*min(max(v(irst)/0.1, 0), 1)",
+        "let out0 = v(out)",
+        "print vdd_op ibias_pct irst_pct out0",
+        'set out0v = "$&out0"',
+    ]
+    for k, step in enumerate(steps):
+        control += [
+            f"tran 10n 70u 0 {step} uic",
+            f"meas tran vdd_end_{k} find v(vdd) at=70u",
+            f"meas tran out_end_{k} find v(out) at=70u",
+            f"meas tran ibias_end_{k} find v(ibias) at=70u",
+            f"meas tran irst_end_{k} find v(irst) at=70u",
+            f"let miss_mv_{k} = abs(out_end_{k} - $out0v)*1e3",
+            f"let ibias_end_pct_{k} = 100*min(max(ibias_end_{k}/0.1, 0), 1)",
+            f"let irst_end_pct_{k} = 100*min(max(irst_end_{k}/0.1, 0), 1)",
+            f"print miss_mv_{k} ibias_end_pct_{k} irst_end_pct_{k}",
+        ]
+    return "* startup, one ramp of 20 us\n" + startup_circuit("20u") + "\n".join(control + [".endc", ".end", ""])
+
+
+def ramp_misses(log, runs, vdd):
+    """OUT's miss in mV of each run, after the checks of the start-up bench."""
+    names = ["vdd_op", "ibias_pct", "irst_pct"]
+    names += [f"{name}_{k}" for k in range(runs) for name in ("vdd_end", "ibias_end_pct", "irst_end_pct", "miss_mv")]
+    figures = read_figures(log, names)
+    assert figures["vdd_op"] == pytest.approx(vdd, abs=1e-3), figures
+    assert min(figures["ibias_pct"], figures["irst_pct"]) >= 99, figures
+    for k in range(runs):
+        assert figures[f"vdd_end_{k}"] == pytest.approx(vdd, abs=1e-3), figures
+        assert min(figures[f"ibias_end_pct_{k}"], figures[f"irst_end_pct_{k}"]) >= 99, figures
+    return [figures[f"miss_mv_{k}"] for k in range(runs)]
+
+
+def timed_bypass_copy(folder):
+    """The schematic with the deliberate test bug timed_bypass.patch applied to a copy."""
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = folder / "copy"
+    (copy / "cells/sg13g2").mkdir(parents=True)
+    (copy / "cells/sg13g2/csa.spice").write_text(committed("csa"))
+    result = subprocess.run(["patch", "-p1", "-d", str(copy)], input=(FAULTS / "timed_bypass.patch").read_text(),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (copy / "cells/sg13g2/csa.spice").read_text()
+
+
+def test_timed_bypass_misses_after_a_slow_cold_ramp(tmp_path, models, ngspice):
+    vdd = CORNERS["ss_cold"][3]
+    deck = startup_deck(["100n"])
+    timed = timed_bypass_copy(tmp_path)
+    assert "XCW W VDD W W" in timed and "XUA" not in timed
+    [old] = ramp_misses(run(tmp_path / "timed", deck, models, ngspice, [timed], "ss_cold"), 1, vdd)
+    [product] = ramp_misses(run(tmp_path / "product", deck, models, ngspice, [committed("csa")], "ss_cold"), 1, vdd)
+    assert old > 20, f"the timed bypass misses by {old} mV"
+    assert product < 20, f"the product misses by {product} mV"
+
+
+def test_ramp_figure_holds_with_finer_steps(tmp_path, models, ngspice):
+    # The misses may differ by 1 mV, about ngspice's reltol of 1e-3 on OUT's level of 0.75 V.
+    deck = startup_deck(["100n", "20n"])
+    coarse, fine = ramp_misses(run(tmp_path / "run", deck, models, ngspice, [committed("csa")]), 2, CORNERS["tt"][3])
+    assert coarse < 20 and fine < 20, (coarse, fine)
+    assert coarse == pytest.approx(fine, abs=1), (coarse, fine)
