@@ -67,7 +67,7 @@ def trip_copy(schematic):
     return schematic
 
 
-# G counts as risen at 0.1 V, where SU still lies 0.2 V below its threshold.
+# G counts as risen at 0.1 V, where SU's V_GS is still about -0.2 V.
 TRIP_CONTROL = """
 Xtrip vdd 0 trip_in trip_out 0 trip_ibias trip_irst csa_trip
 Ctrip_det trip_in 0 5p
