@@ -38,12 +38,12 @@ def test_feedback_and_injection_units():
 
 
 def test_mirror_ratios_from_ibias():
-    # IBIAS of 10 uA sets 225 uA in the sink (45 fingers against 2 of the same width and length),
+    # IBIAS of 10 uA sets 240 uA in the sink (48 fingers against 2 of the same width and length),
     # 25 uA in the PMOS load (20 fingers against 8) and 5 uA in the auxiliary load (4 against 8).
     block = csa_sg13g2()
     sink, diode = block.device("SINK").mos, block.device("BN").mos
     assert (sink.width_nm, sink.length_nm) == (diode.width_nm, diode.length_nm)
-    assert sink.fingers / diode.fingers == 22.5
+    assert sink.fingers / diode.fingers == 24
     load, reference = block.device("SRCP").mos, block.device("BP").mos
     assert load.fingers / reference.fingers == 2.5
     assert block.device("AUXL").mos.fingers / reference.fingers == 0.5
@@ -136,12 +136,12 @@ def test_timed_bypass_is_gone():
         assert not (words[5] in ("sg13_lv_pmos", "sg13_lv_nmos") and words[4] == "W"), line
 
 
-def test_comparator_mirror_is_five_to_seven():
+def test_comparator_mirror_is_two_to_three():
     block = csa_sg13g2()
     mirror, diode = block.device("UM"), block.device("UP")
     assert (mirror.gate, mirror.drain, diode.gate, diode.drain) == ("UD", "W", "UD", "UD")
     assert (mirror.mos.width_nm, mirror.mos.length_nm) == (diode.mos.width_nm, diode.mos.length_nm)
-    assert (mirror.mos.fingers, diode.mos.fingers) == (5, 7)
+    assert (mirror.mos.fingers, diode.mos.fingers) == (2, 3)
     assert block.device("UA").gate == "BNF" and block.device("UB").gate == "BN"
 
 

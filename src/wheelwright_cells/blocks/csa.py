@@ -45,7 +45,7 @@ class Csa:
     node R. R is the drain of a diode copy of M_in at M_in's current density, so it sits at
     IN's DC level from power-up on, and the reset gate stays low while IN charges.
     C_F, C_inj and the filter's capacitor are groups of one MimArray. The sink's gate is held
-    behind a low-pass filter, because the bias chain's noise reaches the sink 22.5 times
+    behind a low-pass filter, because the bias chain's noise reaches the sink 24 times
     amplified by the mirror ratio.
 
     The leakage servo is a PMOS-input transconductor at about 0.1 nA that compares IN with OUT,
