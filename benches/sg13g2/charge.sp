@@ -1,4 +1,4 @@
-* charge bench, step at 10 fC into 5 pF against 1/C_F, with C_F measured on a second copy at 1 MHz;
+* charge bench, step at 10 fC into 5 pF against 1/C_F, with C_F measured at 1 MHz at the same operating point;
 * the same circuit with 10 nA of leakage into IN is benches/sg13g2/charge_leak.sp
 Vdd vdd 0 {vdd}
 .csparam vdd_set = {vdd}
@@ -12,22 +12,12 @@ Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
 Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
 Ileak 0 in dc 0 ac 0
 
-* SECOND COPY, IN AND OUT HELD AT THE OPERATING POINT
-* The copy follows the first one's IN and OUT. Held at 0 V, its servo rails and the operating point at
-* tt, 1.08 V, sample 20 of the extracted block did not converge.
-Xcf vdd 0 cin cout 0 cibias cirst csa
-Bcibias cibias 0 I = 10u*min(max(v(cibias)/0.1, 0), 1)
-Bcirst cirst 0 I = {irst_nominal}*min(max(v(cirst)/0.1, 0), 1)
-Ehin cin 0 in 0 1
-* The copy's servo capacitor follows the first one's too. With IN and OUT held, the copy's S is an
-* integrator with no loop around it, and the operating point of the extracted block at ff failed.
-Ehs xcf.s 0 xdut.s 0 1
-Ehout cout hout out 0 1
-Vhout hout 0 dc 0 ac 1
+* AC CURRENT INTO OUT, FOR C_F
+Iout 0 out dc 0 ac 0
 
 * Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
 * chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(xcf.bn)=0.33 v(xcf.bnf)=0.33
+.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33
 
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
@@ -57,8 +47,26 @@ if ibias_pct < 99 or irst_pct < 99
 end
 
 * C_F from the held copy
+* C_F is the block's transfer admittance from OUT to IN at 1 MHz, the current into IN held at AC ground
+* per volt on OUT. Two AC runs give it, a current into IN (a1, b1 on IN and OUT) and one into OUT (a2, b2):
+* y12 = a2/(a2 b1 - a1 b2). A second copy of the block with IN and OUT held by sources did the same, but
+* its own servo had no loop around it and its operating point failed on the extracted block.
+alter @ileak[acmag] = 1
 ac lin 1 1meg 1meg
-let cf_ff = imag(i(ehin))/(2*pi*1e6)*1e15
+let a1r = real(v(in))
+let a1i = imag(v(in))
+let b1r = real(v(out))
+let b1i = imag(v(out))
+set a1rv = "$&a1r"
+set a1iv = "$&a1i"
+set b1rv = "$&b1r"
+set b1iv = "$&b1i"
+alter @ileak[acmag] = 0
+alter @iout[acmag] = 1
+ac lin 1 1meg 1meg
+let y12 = v(in)/(v(in)*($b1rv + j($b1iv)) - ($a1rv + j($a1iv))*v(out))
+alter @iout[acmag] = 0
+let cf_ff = -imag(y12)/(2*pi*1e6)*1e15
 print cf_ff
 set cfv = "$&cf_ff"
 

@@ -45,7 +45,10 @@ set out0v = "$&out0"
 * RAMPS FROM REST
 * Every node starts at 0 V. OUT is read 50 us after the ramp's end, where VDD must have arrived. Steps of
 * at most 100 ns, because the folding node falls by 0.9 V within 0.1 us once IN reaches its level, and
-* with 1 us steps ngspice stopped there on a timestep too small after a 10 us ramp at tt.
+* with 1 us steps ngspice stopped there on a timestep too small after a 10 us ramp at tt. Every ramp
+* takes Gear integration, because with the trapezoidal rule the extracted block stopped on a timestep
+* too small at IBIAS's compliance knee 3 us after a 1 us ramp at slow-cold.
+option method=gear maxord=2 trtol=1
 set worstv = 0
 foreach ramp 1 10 20 50 100
   let ramp_s = $ramp*1e-6
@@ -121,9 +124,8 @@ set servo_tauv = "$&servo_tau_us_leak"
 alter @ileak[acmag] = 0
 
 * Ramps with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off. These run
-* for ten servo time constants, about 8 ms, so they take Gear integration and steps of up to 300 ns. With
-* the trapezoidal rule, 300 ns stopped on a timestep too small at ff, and Gear with 1 us at slow-cold.
-option method=gear maxord=2 trtol=1
+* for ten servo time constants, about 8 ms, so they take steps of up to 300 ns. With the trapezoidal
+* rule, 300 ns stopped on a timestep too small at ff, and Gear with 1 us at slow-cold.
 set settled_leakv = 1
 foreach ramp 1 100
   let ramp_s = $ramp*1e-6

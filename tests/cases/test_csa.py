@@ -180,7 +180,14 @@ def test_every_netlist_length_within_the_model_range():
 def test_servo_devices_are_stacks_as_long_as_before():
     # Each of these stood as one 0.3/40 um device; as four 0.3/10 um in series the models hold.
     block = csa_sg13g2()
-    for role in ("ST", "SK", *(f"SL{side}{k}" for side in "AB" for k in range(1, 5))):
+    for role in ("SK", *(f"SL{side}{k}" for side in "AB" for k in range(1, 5))):
         device = block.device(role).mos
         assert isinstance(device, Series) and device.count == 4, role
         assert (device.width_nm, device.total_length_nm) == (300, 40000), role
+
+
+def test_servo_tail_is_six_in_series():
+    # BN's diode at L = 4 um raised TN's current, so the tail took two more members to keep tau_s over 20 tau_F.
+    tail = csa_sg13g2().device("ST").mos
+    assert isinstance(tail, Series) and tail.count == 6
+    assert (tail.width_nm, tail.total_length_nm) == (300, 60000)

@@ -201,7 +201,7 @@ def csa_sg13g2():
         # leakage servo: PMOS pair at about 0.1 nA, its tail mirrored from BN through TD, NMOS stack loads
         Device("TN", mos("n", 0.3, 10, 1), "TD", "BN", "VSS"),
         Device("TD", mos("p", 10, 1, 1), "TD", "TD", "VDD"),
-        Device("ST", series("p", 0.3, 10, 4), "ST", "TD", "VDD"),
+        Device("ST", series("p", 0.3, 10, 6), "ST", "TD", "VDD"),
         Device("SA", mos("p", 2, 2, 1), "SA", "IN", "ST"),
         Device("SB", mos("p", 2, 2, 1), "S", "OUT", "ST"),
         *stack("SLA", "LA", series("n", 0.3, 10, 4), "SA", "VSS", "SA"),
