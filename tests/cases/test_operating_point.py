@@ -101,3 +101,16 @@ def test_garbled_supply_level_fails(text):
 
 def test_supply_level_reads_a_suffix():
     assert loop.supply_level({"SIGNOFF_VDD": "1200m"}) == pytest.approx(1.2)
+
+
+# FIRST GUESSES
+def test_first_guess_sets_the_filter_ends_and_the_servo():
+    netlist = loop.parse_netlist(committed("csa"), "csa")
+    guesses = loop.first_guess(netlist.cell)
+    assert guesses == {"bn": loop.FILTER_GUESS_V, "bnf": loop.FILTER_GUESS_V, "S": 0.3}
+    assert loop.nodesets(guesses) == [".nodeset v(xdut.bn)=0.33", ".nodeset v(xdut.bnf)=0.33", ".nodeset v(xdut.s)=0.3"]
+
+
+def test_first_guess_without_a_filter_or_servo_is_empty():
+    text = ".subckt amp VDD VSS IN OUT\nXM1 OUT IN VSS VSS sg13_lv_nmos w=1u l=1u ng=1\n.ends\n"
+    assert loop.first_guess(loop.parse_netlist(text, "amp").cell) == {}
