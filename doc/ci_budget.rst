@@ -28,6 +28,10 @@ Since the CSA was laid out, every CSA bench runs on the extracted netlist, with 
      - 19 cells, 46 ngspice runs, two faults
      - 73 s
      - 133 s
+   * - ``signoff run signoff/csa-sg13g2.toml``, commit d9297dc, in the working tree, on the machine's eight cores
+     - 185 ngspice runs on the extracted netlist (loop 83, charge 83, loop_leak 3, charge_leak 3, supply 3, startup 3 with five ramps and two passes with leakage each, linearity 3, noise 3, servo 1), DRC, LVS, extraction, two fault copies
+     - 979 s
+     - 7016 s
    * - ``make pcell-lvs``, commit 32c91a6
      - 37 device sizes against their PCells, the CSA's included
      - 138 s
@@ -36,3 +40,5 @@ Since the CSA was laid out, every CSA bench runs on the extracted netlist, with 
 pytest, ``make check-layout`` and the primitives' sign-off took under 5 core-minutes together in ``.ci/run`` at da82291. At b4e02f7 the CSA's sign-off took about 61 core-minutes, so all of ``.ci/run`` should have taken about 70 of the 120. The extracted block made each charge run about 15 times slower at first. Two changes brought it back. The passes with 10 nA of leakage moved to benches of their own, ``loop_leak`` and ``charge_leak``, so the 80 mismatch samples no longer carry them. The transients take steps of at most 1 ns instead of 0.1 ns, which at tt moves the gain error by under 0.01 % and the rise by under 0.2 %. The charge bench was still the largest part, at about 30 s of CPU for each of its 83 runs.
 
 At commit 4828522 the servo's long devices became stacks of 0.3/10 µm devices, 30 more PSP instances, and ``.ci/run`` on two cores took 5310 s, over the 3600 s of the budget. The CSA's sign-off alone took 157 core-minutes against 30. Part of that is the machine: the same tt charge deck of the extracted block took 71 s of CPU before the stacks and 93 s after, run side by side on one core each during that run, against about 30 s a run at b4e02f7. The overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.
+
+At commit d9297dc the CSA's sign-off took 117 core-minutes on eight cores, against 157 at 4828522 on two. The charge benches no longer carry a second copy of the block, which halves the devices of their 86 runs. Each start-up run now holds five ramps without leakage and two passes with leakage of ten servo time constants each, up to 11.5 ms of simulated time at ss, and the passes take steps of up to 300 ns with Gear integration where 100 ns had been needed with the trapezoidal rule. The CSA stays over its 30 core-minutes, and the overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.

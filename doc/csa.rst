@@ -16,11 +16,11 @@ Circuit on SG13G2
    * - MIN
      - input, ``sg13_lv_pmos``, gate on IN, drain on the folding node X
      - 20 × 10/0.5 µm
-     - 210 µA
+     - 208 µA
    * - SINK
      - folding current sink, gate on BNF
-     - 45 × 6/2 µm
-     - 236 µA
+     - 48 × 6/4 µm
+     - 232 µA
    * - CASN
      - NMOS cascode from X to OUT
      - 4 × 5/0.5 µm
@@ -43,39 +43,56 @@ Circuit on SG13G2
      - 25 nA
    * - MINR, RSINK
      - copy of MIN at its current density, which sets R at IN's DC level
-     - 1 × 4.1/0.5 µm, 1 × 4.5/2 µm
-     - 4.5 µA
+     - 1 × 4.1/0.5 µm, 1 × 4.8/4 µm (gate on BNF)
+     - 4.1 µA
    * - BP, BPN, BN, BP2N, BP2
      - bias from IBIAS, and the PMOS cascode's gate
-     - 16 × 8/1, 16 × 8/1, 2 × 6/2, 1 × 2.5/2, 1 × 1/1 µm
+     - 16 × 8/1, 16 × 8/1, 2 × 6/4, 1 × 2.5/4, 1 × 1/1 µm
      - 10, 10, 10, 2, 2 µA
-   * - RBN1 to RBN20, CBN1 to CBN59
+   * - RBN1 to RBN30, CBN1 to CBN59
      - low-pass filter of SINK's gate (BN to BNF): ``rhigh``, and ``cap_cmim`` units to VSS in the block's MIM array
-     - 20 segments of 0.5 × 15 µm (1 MΩ), 59 units of 6.4 µm (3.7 pF)
+     - 30 segments of 0.5 × 135 µm (12.0 MΩ), 59 units of 6.4 µm (3.7 pF)
      -
-   * - SU, CW, WD
-     - power-on bypass of that filter
-     - 1 × 2/0.5 µm, 8 × 10/10 µm, 1 × 0.5/10 µm
-     - 80 nA in WD
+   * - SU
+     - power-on bypass of that filter, BN to BNF, gate on G
+     - 1 × 2/0.5 µm
+     - none once released
+   * - UA, UB, UP, UM
+     - the bypass's comparator: UA on BNF against two thirds of UB's current on BN
+     - 1 × 1/10, 1 × 1/10, 3 × 1/10, 2 × 1/10 µm
+     - 0.35 µA, 0.23 µA
+   * - UW, UN and UL, UO and UK
+     - capacitor on W, and two inverters from W to G
+     - 4 × 4/4 µm, 1 × 1/10 and 1 × 1/10, 1 × 1/1 and 1 × 1/10 µm
+     - 51 nA in UK
    * - CF1 to CF8, CINJ1
      - C_F and C_inj, ``cap_cmim`` units of 6.4 µm, top plates on IN
      - 8 and 1 units
      -
 
-The block draws 266 µA at tt, 264 µA at ss and 271 µA at ff (``make sizing``), against 350 µA. IRST is 25 nA nominal. MIN is sized by gm/ID: 20 fingers put it at gm/ID 14.2 at 200 µA (``design/sizing.py``). OUT rests at IN's level, so SRCP and CASP share V_SG(MIN), and R12 asks for 2(V_DS,sat + 50 mV) of it at every condition. With 27 fingers V_SG(MIN) was 354 mV at the fast-hot crossing against 363 mV. With 20 fingers it is 376 mV, 14 mV over, and the gate capacitance falls from 0.79 pF to 0.6 pF, further below the noise optimum of C_det/3. MINR shrinks with MIN so that R keeps MIN's current density. Every PMOS finger is at most 10 µm wide, the top of the models' width range (``sg13g2_moslv_parm.lib``), so the loads and the bias mirror have 8 µm fingers.
+The block draws 264 µA at tt, 270 µA at ss and 256 µA at ff, and 241 µA to 274 µA over all eight conditions of ``make sizing``, against 350 µA. IRST is 25 nA nominal. MIN is sized by gm/ID: 20 fingers put it at gm/ID 14.2 at 200 µA (``design/sizing.py``). OUT rests at IN's level, so SRCP and CASP share V_SG(MIN), and R12 asks for 2(V_DS,sat + 50 mV) of it at every condition. With 27 fingers V_SG(MIN) was 354 mV at the fast-hot crossing against 363 mV. With 20 fingers it was 376 mV, 14 mV over, and it is 7 mV over since SINK went to L = 4 µm, and the gate capacitance falls from 0.79 pF to 0.6 pF, further below the noise optimum of C_det/3. MINR shrinks with MIN so that R keeps MIN's current density. Every PMOS finger is at most 10 µm wide, the top of the models' width range (``sg13g2_moslv_parm.lib``), so the loads and the bias mirror have 8 µm fingers.
 
-The folding node sits at V_GS of AUX, 0.25 V to 0.39 V over the corners and crossings. IN sits 17 mV lower since MIN was narrowed, so at slow-cold CASN has 60 mV of margin at rest and leaves saturation 13 mV before the bottom of the 40 fC swing (``doc/csa_sizing.rst``). A wider AUX lowers the folding node, but two fingers already take SINK under 50 mV at fast-hot, so AUX stays at one finger and the 40 fC end of the range is the one to watch at slow-cold. The DC-shifted auxiliary amplifier was tried with a shift of I·R on ``rhigh``, but the resistor's temperature coefficient of −2300 ppm/K moved the folding node the wrong way, to 0.38 V cold and 0.17 V hot, so the plain amplifier stays.
+The folding node sits at V_GS of AUX, 0.25 V to 0.39 V over the corners and crossings. IN sits 17 mV lower since MIN was narrowed, so at slow-cold CASN has 60 mV of margin at rest and leaves saturation 14 mV before the bottom of the 40 fC swing (``doc/csa_sizing.rst``). A wider AUX lowers the folding node, but two fingers already take SINK under 50 mV at fast-hot, so AUX stays at one finger and the 40 fC end of the range is the one to watch at slow-cold. The DC-shifted auxiliary amplifier was tried with a shift of I·R on ``rhigh``, but the resistor's temperature coefficient of −2300 ppm/K moved the folding node the wrong way, to 0.38 V cold and 0.17 V hot, so the plain amplifier stays.
 
 The reset's replica must not take its source from OUT. With the source on OUT, the reset gate follows OUT, so during start-up, while IN is low and OUT high, the reset device carries about 1 nA and IN cannot charge. Node R, a diode copy of MIN at its current density, sits at IN's DC level from power-up on, so the reset gate stays low while IN charges and the reset device carries 0.66 µA to 2.9 µA (``make sizing``). The same change keeps the replica off OUT, which the loop probe's split between amplifier and feedback needs. With the replica on OUT, the broken loop moves the reset's gate against its channel, and the probe reads the loop gain 36 dB low.
 
-The bias chain was the largest noise source. The IBIAS diode, its PMOS copy and the BN diode reach SINK multiplied by the mirror ratio of 22.5, which gave about 1880 e⁻ of a total of 1909 e⁻ at tt in the noise bench. SINK's gate is therefore held behind a low-pass filter of 1 MΩ and 3.8 pF (τ about 3.8 µs), which brought the ENC to 426 e⁻ to 507 e⁻ over the corners. The resistor's own noise at the shaper's band falls as √R/τ, so the filter takes a large capacitor and a modest resistor. The capacitor is a MIM to VSS, because a MOS capacitor either sits in depletion at 0.3 V or, with its channel on VDD, couples the supply's ramp onto the sink's gate at power-up.
+The bias chain was the largest noise source. The IBIAS diode, its PMOS copy and the BN diode reach SINK multiplied by the mirror ratio of 24, which gave about 1880 e⁻ of a total of 1909 e⁻ at tt in the noise bench. SINK's gate is therefore held behind a low-pass filter from BN to BNF. Above its corner the filter's own resistor reaches BNF as √(4kT/R)/(ωC), so a larger resistor is quieter. With 1 MΩ the resistor was the largest source of the block, 308 e⁻ of 502 e⁻ at tt (third review, R19). The filter is now 30 segments of ``rhigh``, 0.5 × 135 µm each, 12.0 MΩ at typ and 10.4 MΩ at ff and −40 °C, with the 59 MIM units and SINK's own gate capacitance, about 9 pF in all. SINK, its mirror BN and BP2N went from L = 2 µm to L = 4 µm at the same widths, which lowers SINK's gm/ID, and SINK took 48 fingers to keep its current. The capacitor is a MIM to VSS, because a MOS capacitor either sits in depletion at 0.3 V or, with its channel on VDD, couples the supply's ramp onto the sink's gate at power-up.
 
-The filter alone breaks start-up. The sink comes up a few microseconds late, the reset charges IN past its operating point meanwhile, and IN then discharges only through the reset's weak-inversion current of about 1 nA. So a power-on bypass joins BNF to BN during start-up: the supply's ramp couples W high through CW, SU conducts until WD has drained W through about 15 µs, and from then on the filter works. At the operating point W sits at 0.1 mV, and SU is off.
+SINK's gate leaks 0.1 nA to 1.4 nA over the corners, and through 12 MΩ that sets BNF 2 mV to 11 mV below BN at the operating point, most at ff. RSINK, which sets node R at IN's DC level, therefore takes its gate from BNF too. With its gate on BN it carried the full current while SINK lost up to 10 %, and R_F at ss rose from 51 MΩ to 60 MΩ.
+
+The filter alone breaks start-up. The sink comes up late, the reset charges IN past its operating point meanwhile, and IN then discharges only through the reset's weak-inversion current of about 1 nA. A power-on bypass SU therefore joins BNF to BN while BNF lies below BN. It is released by the bias state, not by a time constant (R15):
+
+- UA, with its gate on BNF, is compared with UM, a PMOS mirror that carries two thirds of the current of UB, whose gate is on BN. All four are 1/10 µm units. While BNF lies more than 14 mV to 31 mV below BN (ff and −40 °C to ss and 85 °C), UA carries less than UM and W rises. That threshold lies above the gate-leakage drop at every corner, by at least 6.5 mV at ff, −40 °C and 1.32 V on the schematic, where 18 mismatch samples gave 7.5 mV on average with a spread of 1.24 mV and 4.5 mV at the least. With five sevenths the margin there was 2.0 mV, and one of ten samples kept the bypass on at the operating point.
+- Two inverters (UN and UL, UO and UK) turn W into SU's gate G. At the operating point G sits at 0.2 mV, so SU has its whole V_GS of −0.33 V against it and passes no current. With G on W directly, W rested at 0.1 V to 0.16 V, SU's V_GS was only −0.15 V at ff, the loop from BNF through UA and SU back to BNF had a gain near one, and operating points failed in gmin and source stepping.
+- UW, a 0.5 pF PMOS capacitor on W, keeps W's noise off BNF. W rests where UA and UM balance, a node of high impedance, and UA's gate-drain capacitance couples it to BNF. Without UW the comparator's four devices gave 55 e⁻ in quadrature at tt, with UW 17 e⁻.
+- The comparator draws 0.58 µA from VDD at tt, and SU nothing. C_s still starts discharged, so the leakage sink powers up off.
+- The release leaves BNF up to about 29 mV below its operating level (at ss and 85 °C), and from there it settles through the filter's time constant of about 110 µs. The start-up tables below hold the result.
+- SINK's gate-drain capacitance is large at L = 4 µm, and the folding node's jump when the amplifier leaves its rail at the end of start-up kicks BNF up. Above BN the comparator does not act, so BNF settles back through the filter. At slow-cold after a 100 µs ramp BNF ends 10 mV above BN 50 µs after the ramp, and OUT 3.6 mV from its operating point on the schematic.
 
 The sizing misses two of its own limits, which stand on ``signoff/pending``:
 
-- R_F is 16.6 MΩ to 51.2 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
-- SRCP has 47 mV at slow-cold and CASP 38 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
+- R_F is 18.3 MΩ to 52.8 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
+- SRCP has 49 mV at slow-cold and CASP 34 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
 
 Layout on SG13G2
 ----------------
@@ -94,79 +111,85 @@ The first extraction showed that OUT must stay away from BNF, the sink's filtere
 Results
 -------
 
-``signoff run signoff/csa-sg13g2.toml`` at commit 4828522, with the servo's long devices as stacks of in-range devices, signs the layout off in DRC, LVS, extraction, LEF and the rebuilt views, and holds the extracted netlist to every row at tt, ss and ff and over 40 mismatch samples at 1.08 V at tt and at ss. Both faults, ``rgc_input_open`` and ``cf_short``, are caught. The table gives the worst value over the corners, or over the 80 samples for the low-voltage rows, from that run, beside the run of commit b4e02f7, whose servo had single 0.3/40 µm devices outside the models' length range.
+``signoff run signoff/csa-sg13g2.toml`` at commit d9297dc, with the 12 MΩ filter, its bypass released by the bias state, SINK and its mirror at L = 4 µm and the servo's tail of six, signs the layout off in DRC, LVS, extraction, LEF and the rebuilt views, and holds the extracted netlist to every row at tt, ss and ff and over 40 mismatch samples at 1.08 V at tt and at ss. Both faults, ``rgc_input_open`` and ``cf_short``, are caught. Every operating point of its 185 runs converged directly, with ngspice's transient fallback switched off. The run took 979 s on the machine's eight cores. The table gives the worst value over the corners, or over the 80 samples for the low-voltage rows, beside the run of commit 4828522, with the 1 MΩ filter and the timed bypass.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
+     - worst, extracted, d9297dc
      - worst, extracted, 4828522
-     - worst, extracted, b4e02f7
    * - ``open_loop_gain``, with 10 nA
      - at least 66 dB
+     - 81.3 dB (ss), 81.0 dB
      - 78.7 dB (ss), 78.3 dB
-     - 79.2 dB (ss), 78.3 dB
    * - ``phase_margin``, with 10 nA
      - at least 50°
-     - 83.9° (ss), 83.9°
+     - 84.8° (ss), 84.8°
      - 83.9° (ss), 83.9°
    * - ``lv_open_loop_gain``, ``lv_phase_margin``
      - 66 dB, 50°
+     - 81.1 dB, 84.7°
      - 78.5 dB, 83.7°
-     - 79.0 dB, 83.8°
    * - ``supply_current``
      - at most 350 µA
-     - 271.0 µA (ff)
+     - 270.0 µA (ss)
      - 271.0 µA (ff)
    * - ``charge_gain``, with 10 nA
      - ±3 %
+     - −1.12 % (ff), −1.06 % (ff)
      - −1.33 % (ff), −1.27 % (ff)
-     - −1.33 % (ff), −1.28 % (ff)
    * - ``lv_charge_gain``
      - ±3 %
+     - −0.76 %
      - −0.98 %
-     - −1.57 %
    * - ``rise_time``, with 10 nA
      - at most 40 ns
-     - 16.9 ns (ss), 16.9 ns (ss)
+     - 16.7 ns (ss), 16.7 ns (ss)
      - 16.9 ns (ss), 16.9 ns (ss)
    * - ``undershoot_leak``
      - at most 5 %
+     - 3.26 % (ss)
      - 3.13 % (ss)
-     - 4.68 % (ss)
    * - ``servo_time_constant``
      - at least 20
+     - 29.1 (ss)
      - 31.3 (ss)
-     - 24.6 (ss)
+   * - ``servo_hand`` (tt)
+     - 0.667 to 1.5
+     - 1.20
+     - 1.18
    * - ``enc``, with 10 nA
      - at most 900 e⁻
+     - 436 e⁻ (ss), 464 e⁻
      - 542 e⁻ (ss), 564 e⁻
-     - 542 e⁻ (ss), 565 e⁻
    * - ``enc_model``, with 10 nA
      - 0.5 to 2
+     - 0.752 (ff), 0.817
      - 0.558 (ff), 0.646
-     - 0.558 (ff), 0.644
    * - ``enc_rise_hand``
      - 0.7 to 1.3
+     - 0.882 (ff)
      - 0.880 (ff)
-     - 0.898 (ss)
    * - ``startup``, with 10 nA
      - 1
      - 1, 1
      - 1, 1
+   * - ``startup_ramps``
+     - at most 20 mV
+     - 3.39 mV (tt)
+     - not a row yet
    * - ``linearity`` (stretch)
      - at most 1 %
+     - 0.018 % (ss)
      - 0.016 % (ff)
-     - 0.015 % (ss)
    * - ``enc_slope`` (stretch)
      - at most 122 e⁻/pF
-     - 80 e⁻/pF (ss)
+     - 63 e⁻/pF (ss)
      - 80 e⁻/pF (ss)
 
-The ``charge_leak`` figures of b4e02f7 come from ``signoff sim signoff/csa-sg13g2.toml charge_leak`` after that run, because in the run itself the operating point with 10 nA at ff fell back to ngspice's transient operating point. The deck has since set S as a first guess (``.nodeset``), now 0.3 V, and at 4828522 every ``charge_leak`` run converged directly. The stacks move the undershoot and the servo's time constant the right way, because the in-range NMOS stack carries less current at a given gate voltage than the extrapolated long device did.
-
-One charge run of 4828522 did not converge directly: at tt, 1.08 V, sample 20 gmin and source stepping failed, and ngspice's transient fallback left OUT 21 mV above IN with the servo unsettled. The row read −0.67 % there. A copy of that run with ``gminsteps=100`` stopped elsewhere and read +3.18 %, so the figure of that sample rests on where the fallback stops. It stands on ``signoff/pending`` as ``misses:csa-charge-transient-op`` until every operating point is reached by a sweep or a first guess (R18).
+The ENC fell by a fifth at every corner. The loop gain rose by 2.6 dB at ss, in line with SINK's higher output resistance at L = 4 µm. The charge gain moved towards zero. The servo's time constant against τ_F is near that of 4828522, because the tail of six makes up for TN's higher current. Two earlier runs of this change failed on operating points, and the mends are in the benches (R18). At 309554c the charge benches' held copy failed at ff, and at 47ef199, with its capacitor node held as well, at ff and at every corner of ``charge_leak``. The copy is gone, and C_F is read from the block's own transfer admittance (``Leakage servo`` below).
 
 The same run at tt against the schematic run of commit 32c91a6, the same circuit before its layout:
 
@@ -198,22 +221,135 @@ In the schematic run of commit f02a719, before the servo and the resize, the noi
 
 In that run the loop crossed 0 dB at 21 MHz to 25 MHz. At tt the Tian probe read 80.98 dB and 84.4°, Middlebrook's double injection at the same break 80.98 dB and 84.4°, and the open loop with a DC-preserving break 81.02 dB (``tests/cases/test_loop.py``). The in-situ C_F at tt is 498.1 fF, 0.3 % under the hand calculation of 499.7 fF for eight 6.4 µm units. Before the bias filter the charge gain sat about 1 % high against it in every run, and with the filter it sits 0.4 % to 0.9 % low. Neither offset is explained yet.
 
-Outside CI, ``signoff sim signoff/csa-sg13g2.toml loop`` and the same for ``startup`` ran at the two crossings at the low supply, with ``--corner ss --at temp=-40 --at vdd=1.08`` and ``--corner ff --at temp=85 --at vdd=1.08``, after MIN went to 20 fingers:
+Start-up
+~~~~~~~~
+
+The ``startup`` bench ramps the supply in 1, 10, 20, 50 and 100 µs in one ngspice run and reads OUT 50 µs after each ramp's end against its operating point. The row ``startup`` of the specification takes the 1 µs ramp, and our row ``startup_ramps`` the worst of the five. With 10 nA into IN, OUT must come within 20 mV of its operating point ten servo time constants after the 1 µs and the 100 µs ramps (``startup_leak``). It cannot within 50 µs of a ramp, because C_s starts discharged and only the leakage, through SX, charges its 8 pF to S's level of about 0.27 V, which takes at least 2.2 pC/10 nA = 0.22 ms. The architecture holds the start-up with leakage to ten servo time constants for that reason. The operating point with leakage is the last point of a DC sweep of the leakage from 0 nA to 10 nA. The ramps take Gear integration, because with the trapezoidal rule the extracted block stopped on a timestep too small at IBIAS's compliance knee after a 1 µs ramp at slow-cold.
+
+OUT's error in mV in the run of commit d9297dc on the extracted block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 µs
+     - 10 µs
+     - 20 µs
+     - 50 µs
+     - 100 µs
+     - with 10 nA, after 1 µs and 100 µs
+   * - tt
+     - 0.38
+     - 0.76
+     - 0.81
+     - 3.39
+     - 2.20
+     - 0.12, 0.12
+   * - ss (85 °C, 1.08 V)
+     - 1.97
+     - 2.25
+     - 1.70
+     - 1.26
+     - 2.36
+     - 1.07, 1.07
+   * - ff (−40 °C, 1.32 V)
+     - 3.19
+     - 3.18
+     - 3.20
+     - 2.61
+     - 2.39
+     - 0.26, 0.26
+
+The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold on the schematic (R15). On a copy of the block with that bypass and the 12 MΩ filter, the error after a 20 µs ramp at slow-cold is 521 mV, against 0.09 mV for the block (``tests/cases/test_bypass.py``).
+
+Noise by device
+~~~~~~~~~~~~~~~
+
+The noise bench integrates each device's output noise through the shaper at 5 pF, groups the devices by their roles in the schematic (an extracted device takes the role of the schematic device with the same kind and nets), and fails unless the shares add up in quadrature to the ENC within 1 %. It writes the table as ``enc_shares.rst`` in its run folder. At tt, before the change on the schematic of commit d86546a and after it on the extracted block at commit d9297dc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - d86546a, schematic, e⁻
+     - d9297dc, extracted, e⁻
+   * - RBN
+     - 308.5
+     - 68.7
+   * - MIN
+     - 280.2
+     - 284.7
+   * - SINK
+     - 176.6
+     - 154.2
+   * - AUXL
+     - 126.9
+     - 96.1
+   * - SRCP
+     - 97.9
+     - 98.9
+   * - AUX
+     - 89.7
+     - 67.8
+   * - BP
+     - 72.2
+     - 83.2
+   * - RST
+     - 71.6
+     - 69.4
+   * - BPN
+     - 36.1
+     - 3.0
+   * - BN
+     - 24.6
+     - 1.4
+   * - SK
+     - 13.8
+     - 13.1
+   * - UA, UM, UP, UB, UW
+     - not in the block
+     - 13.0, 6.2, 4.2, 3.2, 1.0
+   * - total
+     - 501.2
+     - 381.7
+
+The filter's resistor went from the largest share to the seventh. On the schematic at d9297dc the ENC is 376.8 e⁻, with RBN at 71.2 e⁻. The comparator's devices add 15 e⁻ in quadrature on the extracted block, which moves the total by 0.3 e⁻. M_in now gives 56 % of the noise power and SINK 16 %, so a further step needs a quieter input device or a sink at lower gm/ID still, and below about 300 e⁻ the PMOS load loses R12 (third review, R19).
+
+The model of equations (2.33) to (2.36) covers M_in, the sink and the reset, and the bench sets each of its terms beside the same device's share. At tt on the extracted block it gives 250.0 e⁻, 141.4 e⁻ and 48.7 e⁻ against 284.7 e⁻, 154.2 e⁻ and 69.4 e⁻, ratios of 0.88, 0.92 and 0.70. The reset's ratio is the lowest, because the model takes 4kT/R_F and leaves out the kit PMOS's thermal-noise factor, as in the run of f02a719 above. Over all devices the model reads 0.752 to 0.768 of ``.noise`` over the corners, because it leaves out SRCP, AUXL, BP, AUX and the filter.
+
+Crossings
+~~~~~~~~~
+
+Outside CI, ``signoff sim signoff/csa-sg13g2.toml startup --samples 0`` ran on the extracted block of commit d9297dc at the two crossings at the low supply, with ``--corner ss --at temp=-40 --at vdd=1.08`` and ``--corner ff --at temp=85 --at vdd=1.08``. OUT's error in mV:
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
-     - schematic
-     - extracted
-   * - fast-hot loop, without and with 10 nA
-     - 79.8 dB, 85.4°; 79.4 dB
-     - 80.6 dB, 84.9°, 16.3 MHz; 79.4 dB
-   * - slow-cold start-up, without and with 10 nA
-     - settled, OUT 0.64 mV and 0.43 mV from its operating point, IRST pin at 0.13 V
-     - no figure: the operating point with 10 nA does not converge
+     - 1 µs
+     - 10 µs
+     - 20 µs
+     - 50 µs
+     - 100 µs
+     - with 10 nA, after 1 µs and 100 µs
+   * - slow-cold
+     - 1.70
+     - 0.06
+     - 0.09
+     - 3.73
+     - 4.59
+     - not run
+   * - fast-hot
+     - 1.75
+     - 4.43
+     - 3.29
+     - 1.20
+     - 4.02
+     - 0.20, 0.20 (τ_s 314 µs)
 
-On the extracted netlist at slow-cold, gmin and source stepping fail on the operating point with 10 nA, and ngspice's transient operating point lands on the state in which both bias sinks carry nothing. The bench then fails on the sinks' compliance. The first guess for S that mends ``charge_leak`` at ff does not help here, with or without reading the circuit again before the pass. This stands on ``signoff/pending`` as ``misses:csa-startup-slow-cold-extracted``.
+The worst error over both crossings is 4.59 mV against 20 mV, so the slow-cold case of R15 (438 mV after a 20 µs ramp on the extracted block) is mended. At slow-cold the DC sweep of the leakage reaches the operating point with 10 nA (OUT at 0.549 V), but the AC analysis that measures the servo's time constant, and so sets the length of the pass with leakage, fails in gmin and source stepping. Nodesets on S, IN and OUT and ``itl1=1000`` did not mend it, so the pass with leakage is not run there, and it stands on ``signoff/pending`` as ``misses:csa-startup-slow-cold-extracted``. The schematic settled there with 10 nA before the change.
+
+The loop ran at the same crossings before the change of the filter, after MIN went to 20 fingers. At fast-hot it read 79.8 dB and 85.4° on the schematic and 80.6 dB, 84.9° and 16.3 MHz on the extracted block, and 79.4 dB with 10 nA on both. It is not run again here.
 
 Rules for the design
 --------------------
@@ -241,7 +377,7 @@ IN is DC-coupled to the strip and collects holes, so the strip's leakage and the
 Leakage servo
 ~~~~~~~~~~~~~
 
-The sink SK runs from IN to VSS and is four 0.3/10 µm NMOS in series. Its gate S is the output of a PMOS-input transconductor (SA with its gate on IN, SB on OUT, both 2/2 µm) whose NMOS mirror load is two stacks of sixteen 0.3/10 µm devices, and S integrates on C_s, 128 units of the block's MIM array (about 8 pF) to VSS. The tail ST, four 0.3/10 µm PMOS in series, is mirrored through TD from TN on BN and carries about 0.1 nA at tt (63 pA to 289 pA over the corners), so the transconductance is near 1.7 nS (``doc/csa_sizing.rst``). The servo therefore drives the DC drop across the reset device towards zero with a time constant of C_s/(G_m gm_sink R_F).
+The sink SK runs from IN to VSS and is four 0.3/10 µm NMOS in series. Its gate S is the output of a PMOS-input transconductor (SA with its gate on IN, SB on OUT, both 2/2 µm) whose NMOS mirror load is two stacks of sixteen 0.3/10 µm devices, and S integrates on C_s, 128 units of the block's MIM array (about 8 pF) to VSS. The tail ST, six 0.3/10 µm PMOS in series, is mirrored through TD from TN on BN and carries about 0.11 nA at tt (63 pA to 272 pA over the conditions of ``make sizing``), so the transconductance is near 1.7 nS (``doc/csa_sizing.rst``). It had four members until SINK's mirror went to L = 4 µm. BN's diode then sat about 35 mV higher, TN carried more, and the servo's time constant fell to 21.9 τ_F at ss on the extracted block, with the undershoot at 4.79 % against 5 %. With six members the schematic reads 27.8 and 3.37 % there. The servo therefore drives the DC drop across the reset device towards zero with a time constant of C_s/(G_m gm_sink R_F).
 
 Every long servo device is a ``Series`` of in-range devices, because the models cover L up to 10 µm (``sg13g2_moslv_parm.lib``) and ``Mos`` refuses a longer one. Each stack is drawn as one row of gates whose middle nodes are bare diffusion at the poly space, so the floorplan is that of the single long devices it replaced. The extrapolated 0.3/40 µm device had carried 2.1 to 2.2 times the current of four 0.3/10 µm NMOS in series at V_GS of 0 V to 0.1 V at tt, 3.5 to 3.7 times at ss and −40 °C, and 1.4 to 1.6 times at ff and 85 °C, while the PMOS tail agreed within 10 % at tt (``benches/review/series_stack_*_sg13g2.sp``, ``make review-cases``). The stacks therefore move the NMOS loads and the sink, not G_m. With 10 nA S settles at 0.25 V to 0.28 V over the corners on the schematic, so the charge bench's first guess for S went from 0.2 V to 0.3 V. With 0.2 V the operating point at ff fell back to ngspice's transient operating point and left the servo unsettled with 62 mV across the reset.
 
@@ -252,7 +388,7 @@ Every long servo device is a ``Series`` of in-range devices, because the models 
 
 The transconductor's offset is systematic: the mirror's diode side has less V_DS than its output. The drop across the reset device at 10 nA is 2.7 mV at tt, 5.2 mV at ss and 0.6 mV at ff on the extracted block at commit 4828522. With no leakage the sink carries 0.12 nA and the reset 0.04 nA at tt on the schematic, which together carry M_in's own gate current into IN (``tests/cases/test_servo.py``).
 
-A fault of the benches showed up here. In the charge bench the copy that measures C_F holds IN and OUT at the operating point, so its own servo integrates that drop and rails. An operating point taken afterwards in the same run could land 10 mV to 40 mV off on OUT at ss. The bench now reads the circuit again (``reset``) after each C_F measurement.
+The charge benches once measured C_F on a second copy of the block whose IN and OUT were held by sources at the first one's levels. That copy's servo had no loop around it, because its IN was held, so its capacitor node was an integrator whose level only the solver's tolerance set. On the extracted block at ff the operating point then failed in gmin and source stepping, and holding the copy's S as well did not mend it at the other corners. The benches now read C_F from the block itself. Two AC runs at 1 MHz at the operating point, a current into IN and then one into OUT, give the transfer admittance y12 = a2/(a2 b1 − a1 b2) from IN's and OUT's responses a and b, and C_F = −Im(y12)/ω is the current into IN held at AC ground per volt on OUT, the quantity the held copy measured. On a test network of 500 fF, 30 MΩ and a 20 fF to 3 fF bridge through a resistor to ground, with an amplifier of gain 1000 between them, the deck reads 500.054 fF against 500.053 fF by hand. On the extracted block the two agree within 0.02 % at ff (455.52 fF against 455.45 fF for the held copy).
 
 Figures with 10 nA into IN, from ``signoff sim signoff/csa-sg13g2.toml charge startup loop noise --schematic --samples 0`` on the tree of the commit that brought the servo (its subject begins "The CSA carries detector leakage"), with its single 0.3/40 µm devices:
 

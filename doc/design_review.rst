@@ -159,6 +159,24 @@ A review of the CSA as landed on SG13G2, with a random draw of primitive sizes a
      - severity
      - fix
      - covering test or run
+   * - R15
+     - Start-up depended on how fast the supply rises.
+     - The power-on bypass of the sink's filter was timed by CW and WD, so it joined the filter's ends only on a fast ramp. At slow-cold on the schematic OUT was 0.6 mV from its operating point 50 µs after a 1 µs ramp, 372 mV after 20 µs and 29 mV after 50 µs, and on the extracted block 438 mV after 20 µs. The start-up row tried the 1 µs ramp alone.
+     - high
+     - SU is held on by a comparator while BNF lies below BN: UA on BNF against two thirds of UB's current on BN, released 14 mV to 31 mV below BN, above the drop of SINK's gate leakage through the filter (2 mV to 12 mV). Two inverters put SU's gate at VSS once released. ``startup`` runs ramps of 1, 10, 20, 50 and 100 µs in one ngspice run, and the row ``startup_ramps`` holds the worst OUT error 50 µs after each ramp's end at 20 mV.
+     - ``startup_ramps`` in ``signoff run signoff/csa-sg13g2.toml`` at tt, ss and ff on the extracted block, and the crossings outside CI (``doc/csa.rst``, Crossings). ``tests/cases/test_bypass.py``: on a copy with the timed bypass put back (``tests/faults/timed_bypass.patch``) OUT misses by 521 mV after a 20 µs ramp at slow-cold, and the block by 0.09 mV; at tt G sits at VSS with SU's V_GS at −0.33 V, and the release lies more than 4 mV past the operating point. ``tests/cases/test_csa.py`` refuses a capacitor from VDD with its body on W.
+   * - R18
+     - ``misses:csa-startup-slow-cold-extracted`` was a fault of the benches, not a second state of the block.
+     - When gmin and source stepping failed, ngspice fell back to a transient operating point, which takes a ramped supply at 0 V, so the bench read both bias sinks off. One charge run (tt, 1.08 V, sample 20) rested on the same fallback.
+     - medium
+     - Every deck and Python bench switches the fallback off (``optran 1 1 1 0 0 0``), so a failed operating point stops the run, and fails when v(VDD) at an operating point is more than 1 mV from {vdd}. The start-up pass with leakage reaches its operating point by a DC sweep of the leakage, and the others start S and the filter's ends at their levels (``.nodeset``). The charge benches read C_F from the block's own transfer admittance instead of a held copy whose servo had no loop.
+     - ``tests/cases/test_operating_point.py``: a start-up copy whose operating point sits at 0 V supply (``tests/faults/startup_op_at_zero.patch``) and a supply copy with no operating point must fail, and the VDD check fails just past 1 mV on either side. ``tests/cases/test_cf_two_port.py`` holds the C_F measurement against a hand calculation. ``signoff run signoff/csa-sg13g2.toml`` at commit d9297dc converges every operating point directly. At slow-cold on the extracted block the five ramps settle and the sweep reaches the operating point with leakage, but the AC analysis that times the pass with leakage does not converge, so that pass stays open on ``signoff/pending`` (``doc/csa.rst``, Crossings).
+   * - R19
+     - The bias filter's own resistor was the largest noise source.
+     - ``.noise`` at tt on the schematic: 502 e⁻ in all, of which the filter's 1 MΩ ``rhigh`` 308 e⁻, M_in 280 e⁻, SINK 177 e⁻ and AUXL 127 e⁻.
+     - medium
+     - The filter is 30 ``rhigh`` segments of 0.5 × 135 µm, 12.0 MΩ at typ. SINK and its mirror run at L = 4 µm, SINK with 48 fingers, and RSINK takes its gate from BNF. The noise bench prints every role's share of the ENC and writes them as a table.
+     - The noise bench's share table at tt (``doc/csa.rst``, Noise by device): the filter gives 68.7 e⁻ of 381.7 e⁻ on the extracted block at commit d9297dc, and the shares add up to the ENC within 1 % or the bench fails. ``tests/cases/test_noise_bench.py`` holds the share sums against a hand calculation.
    * - R16
      - The servo's long devices were four times outside the models' length range.
      - ST, SLA1 to SLA4, SLB1 to SLB4 and SK were single 0.3/40 µm devices, against L of 0.13 µm to 10 µm in ``sg13g2_moslv_parm.lib``, and ``Mos`` accepted any length. At V_GS of 0 V to 0.1 V the extrapolated 0.3/40 µm NMOS carries 2.1 to 2.2 times the current of four 0.3/10 µm in series at tt and 3.5 to 3.7 times at ss and −40 °C (``benches/review/series_stack_*_sg13g2.sp``), so the servo's figures rested on the extrapolation.

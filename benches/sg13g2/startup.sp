@@ -1,5 +1,5 @@
 * startup bench, OUT against its operating point 50 us after supply ramps of 1 us to 100 us; a second pass
-* in the same run with 10 nA into IN, where OUT must settle within 10 servo time constants after each ramp
+* in the same run with 10 nA into IN, where OUT must settle within 10 servo time constants after the 1 us and 100 us ramps
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 .csparam vdd_set = {vdd}
 
