@@ -41,4 +41,4 @@ pytest, ``make check-layout`` and the primitives' sign-off took under 5 core-min
 
 At commit 4828522 the servo's long devices became stacks of 0.3/10 µm devices, 30 more PSP instances, and ``.ci/run`` on two cores took 5310 s, over the 3600 s of the budget. The CSA's sign-off alone took 157 core-minutes against 30. Part of that is the machine: the same tt charge deck of the extracted block took 71 s of CPU before the stacks and 93 s after, run side by side on one core each during that run, against about 30 s a run at b4e02f7. The overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.
 
-At commit d9297dc the CSA's sign-off took 117 core-minutes on eight cores, against 157 at 4828522 on two. The charge benches no longer carry a second copy of the block, which halves the devices of their 86 runs. Each start-up run now holds five ramps without leakage and two passes with leakage of ten servo time constants each, up to 11.5 ms of simulated time at ss, and the passes take steps of up to 300 ns with Gear integration where 100 ns had been needed with the trapezoidal rule. The CSA stays over its 30 core-minutes, and the overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.
+At commit d9297dc the CSA's sign-off took 117 core-minutes on eight cores, against 157 at 4828522 on two. The charge benches no longer carry a second copy of the block, which halves the devices of their 86 runs. Each start-up run now holds five ramps without leakage and two passes with leakage of ten servo time constants each, up to 11.5 ms of simulated time at ss, and the passes take steps of up to 300 ns with Gear integration where 100 ns had been needed with the trapezoidal rule. ``.ci/run`` at commit 4c2f7ef on a fresh clone with an empty HOME, on all eight cores, passed in 1459 s, with the CSA's sign-off at 895.8 s wall and 6468 s of CPU (108 core-minutes). It was not pinned to two cores. The CSA stays over its 30 core-minutes, and the overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.
