@@ -75,6 +75,15 @@ def test_supply_past_the_tolerance_fails(value):
         loop.check_supply(printed(value), 1.2)
 
 
+@pytest.mark.parametrize("value, holds", [("1.2000009", True), ("1.1999991", True), ("1.2000011", False), ("1.1999989", False)])
+def test_servo_bench_tolerance_of_one_microvolt(value, holds):
+    if holds:
+        assert loop.check_supply(printed(value), 1.2, tolerance=1e-6) == pytest.approx(float(value))
+    else:
+        with pytest.raises(BenchError, match="not 1.2 V"):
+            loop.check_supply(printed(value), 1.2, tolerance=1e-6)
+
+
 @pytest.mark.parametrize("log", [
     "ibias_pin_v = 0.5\n",                                  # missing
     printed("1.2V"),                                         # garbled

@@ -515,13 +515,13 @@ def supply_level(environment):
         raise BenchError(f"SIGNOFF_VDD reads {text!r}, not a voltage") from None
 
 
-def check_supply(log, vdd, tail=""):
-    """v(VDD) as printed at the operating point, which must sit within SUPPLY_TOLERANCE_V of vdd."""
+def check_supply(log, vdd, tail="", tolerance=SUPPLY_TOLERANCE_V):
+    """v(VDD) as printed at the operating point, which must sit within tolerance of vdd."""
     try:
         value = printed(log, f"vdd_at_op{tail}")
     except (SimulationError, ValueError) as error:
         raise BenchError(f"v(VDD) at the operating point is not read: {error}") from None
-    if abs(value - vdd) > SUPPLY_TOLERANCE_V:
+    if abs(value - vdd) > tolerance:
         raise BenchError(f"v(VDD) at the operating point{' with leakage' if tail else ''} is {value:.6g} V, "
                          f"not {vdd:g} V, so ngspice stopped off the operating point")
     return value

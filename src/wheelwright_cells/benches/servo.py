@@ -170,7 +170,8 @@ def run(arguments, environment):
     log = loop.simulate(folder / "servo", "servo", deck(header.resolve(), source.resolve(), netlist.cell, servo, irst),
                         dict(environment))
 
-    loop.check_supply(log, loop.supply_level(environment))
+    # the servo bench held VDD to 1 uV before the shared check came, and keeps that bound
+    loop.check_supply(log, loop.supply_level(environment), tolerance=1e-6)
 
     def value(path, quantity):
         return loop.printed(log, f"@{path}[{quantity}]")
