@@ -23,6 +23,7 @@ class Sketch:
     rows: list = field(default_factory=list)     # mirror and pair rows, for the layout checks
     ties: list = field(default_factory=list)     # (box, side) Metal1 that the guard ring must reach
     arrays: list = field(default_factory=list)   # MIM arrays, for the dummy-ring check
+    landings: list = field(default_factory=list)  # (port, layer, box) where a via up to a block's wiring may land
 
     def add(self, layer, shape):
         self.regions.setdefault(layer, kdb.Region()).insert(shape)
@@ -42,6 +43,7 @@ class Sketch:
         self.rows += [row.moved(dx, dy) for row in other.rows]
         self.ties += [(shape.transformed(move), side) for shape, side in other.ties]
         self.arrays += [array.moved(dx, dy) for array in other.arrays]
+        self.landings += [(port, layer, shape.transformed(move)) for port, layer, shape in other.landings]
 
     def bbox(self, layers=None):
         total = kdb.Box()

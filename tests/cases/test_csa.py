@@ -141,8 +141,9 @@ def test_comparator_mirror_is_two_to_three():
     mirror, diode = block.device("UM"), block.device("UP")
     assert (mirror.gate, mirror.drain, diode.gate, diode.drain) == ("UD", "W", "UD", "UD")
     assert (mirror.mos.width_nm, mirror.mos.length_nm) == (diode.mos.width_nm, diode.mos.length_nm)
-    assert (mirror.mos.fingers, diode.mos.fingers) == (2, 3)
+    assert (mirror.mos.fingers, diode.mos.fingers) == (4, 6)
     assert block.device("UA").gate == "BNF" and block.device("UB").gate == "BN"
+    assert block.group_of("UM") is block.group_of("UP") is not None
 
 
 def test_irst_is_stated():
@@ -191,3 +192,35 @@ def test_servo_tail_is_six_in_series():
     tail = csa_sg13g2().device("ST").mos
     assert isinstance(tail, Series) and tail.count == 6
     assert (tail.width_nm, tail.total_length_nm) == (300, 60000)
+
+
+# MATCHED GROUPS
+def test_every_matched_device_is_drawn_as_listed():
+    block = csa_sg13g2()
+    grouped = {role for group in block.matched for role in group.roles.values()}
+    assert grouped == {"BP", "BPN", "AUXL", "BN", "SINK", "RSINK", "UP", "UM", "SA", "SB", "SRCP", "CASP"}
+    lines = device_lines(block.spice())
+    for role in grouped - {"SRCP", "CASP"}:
+        assert sum(1 for line in lines if line.split()[0] == f"X{role}") == 1, role
+
+
+def test_group_drawn_other_than_listed_is_refused():
+    block = csa_sg13g2()
+    devices = tuple(Device(d.role, Mos(block.kit, "n", 6 * um, 4 * um, 46), d.drain, d.gate, d.source)
+                    if d.role == "SINK" else d for d in block.devices)
+    with pytest.raises(RuleError, match="MIRN draws SINK"):
+        Csa(block.kit, devices, block.capacitors, block.irst, block.bias_filter, block.matched)
+
+
+def test_cascode_load_is_one_stack_a_finger():
+    block = csa_sg13g2()
+    lines = device_lines(block.spice())
+    lower = [line.split() for line in lines if re.fullmatch(r"XSRCP\d+", line.split()[0])]
+    upper = [line.split() for line in lines if re.fullmatch(r"XCASP\d+", line.split()[0])]
+    assert len(lower) == len(upper) == 40
+    assert {words[1] for words in lower} == {words[3] for words in upper} == {f"Y{k}" for k in range(1, 41)}
+    assert block.members("SRCP") == ["SRCP1"] and block.members("MIN") == ["MIN"]
+
+
+def test_centroid_names_the_servo_pairs_gates():
+    assert csa_sg13g2().centroid == {"A": "IN", "B": "OUT"}

@@ -218,7 +218,7 @@ def test_command_line_with_a_key_missing(kit, tmp_path, key):
     (lambda v: v["rows"][0].update(box_nm=[0, 0, 100]), "is not four whole nanometres"),
     (lambda v: v["rows"][0].update(box_nm=[0, 0, 100.5, 200]), "is not four whole nanometres"),
     (lambda v: v["rows"][0].update(kind="tail"), "kind 'tail'"),
-    (lambda v: v["rows"][0].update(pattern="dAXd"), "is not a string of A, B and d"),
+    (lambda v: v["rows"][0].update(pattern="dAXd"), "is not a string of device letters A to G and d"),
     (lambda v: v.update(rows={}), "'rows' is not a list"),
     (lambda v: v.update(centroid={"A": "GA"}), "'centroid' is not an object"),
 ])

@@ -3,6 +3,8 @@ import pytest
 from wheelwright_cells.blocks import floorplan
 from wheelwright_cells.blocks.csa import Device
 from wheelwright_cells.primitives import RuleError
+from wheelwright_cells.primitives.cascode import Cascode
+from wheelwright_cells.primitives.mirror import Mirror
 from wheelwright_cells.primitives.mos import Mos
 from wheelwright_cells.units import um
 
@@ -58,3 +60,28 @@ def test_first_and_last_tracks_hold_their_nets(kit):
     floorplan.draw(kit, [band], ("IN", "OUT"))
     tracks = sorted(band.tracks, key=band.tracks.get)
     assert tracks[0] == "IN" and tracks[-1] == "OUT"
+
+
+# PRIMITIVE PARTS
+def test_core_part_taps_each_port_on_its_own_landing(kit):
+    mirror = Mirror(Mos(kit, "n", 2 * um, 1 * um, 2), 4, others=(("TAP", 1),), output_gate=True)
+    part = floorplan.core_part(kit, "M", mirror, {"IN": "A", "OUT": "B", "TAP": "C", "GB": "G", "VSS": "VSS"}, "up")
+    assert sorted(t.net for t in part.taps) == ["A", "B", "C", "G", "VSS"]
+    xs = sorted(t.x for t in part.taps)
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= floorplan.TRACK
+    assert [ring.net for ring in part.sketch.rings] == ["VSS"]
+
+
+def test_core_part_port_without_a_landing_fails(kit):
+    mirror = Mirror(Mos(kit, "n", 2 * um, 1 * um, 2), 4)
+    with pytest.raises(RuleError, match="GB .* has no landing"):
+        floorplan.core_part(kit, "M", mirror, {"IN": "A", "OUT": "B", "GB": "G"}, "up")
+
+
+def test_cascode_pads_at_one_x_take_two_tracks(kit):
+    # Both gate pads of a shared cascode stand over one middle node, so one landing moves along Metal2.
+    cascode = Cascode(Mos(kit, "p", 2 * um, 1 * um, 4), Mos(kit, "p", 2 * um, 1 * um, 4))
+    part = floorplan.core_part(kit, "L", cascode, {"D": "OUT", "GC": "B", "G": "C", "S": "VDD"}, "down")
+    xs = sorted(t.x for t in part.taps)
+    assert len(xs) == 5 and min(b - a for a, b in zip(xs, xs[1:])) >= floorplan.TRACK
+    assert all(t.layer == "Metal5" for t in part.taps)

@@ -1,7 +1,7 @@
 import pytest
 
 from wheelwright_cells.primitives import RuleError
-from wheelwright_cells.primitives.mirror import Mirror, interleave
+from wheelwright_cells.primitives.mirror import Mirror, interleave, spread
 from wheelwright_cells.primitives.mos import Mos
 from wheelwright_cells.units import um
 
@@ -54,3 +54,65 @@ def test_pmos_mirror_on_vdd(kit):
     mirror = Mirror(unit(kit, fingers=4, polarity="p"), 1)
     assert mirror.ports == ("IN", "OUT", "VDD")
     assert not mirror.draw().region("NWell").is_empty()
+
+
+# SEVERAL OUTPUTS AND A SEPARATE OUTPUT GATE
+@pytest.mark.parametrize("counts", [{"A": 8, "B": 8, "C": 4}, {"A": 3, "B": 2}, {"A": 1, "B": 24, "C": 1}])
+def test_spread_keeps_counts_and_mirrors_each_half(counts):
+    order = spread(counts)
+    assert {letter: order.count(letter) for letter in counts} == counts
+    odd = sum(count % 2 for count in counts.values())
+    half = (len(order) - odd) // 2
+    assert order[:half] == order[::-1][:half]
+
+
+def test_spread_puts_odd_counts_at_the_centre():
+    assert "".join(spread({"A": 1, "B": 4, "C": 1})) == "BBACBB"
+
+
+def test_three_to_two_reference(kit):
+    lines = Mirror(unit(kit, polarity="p"), 2, reference=3).spice_lines()
+    assert lines[0].startswith("XA IN IN VDD VDD sg13_lv_pmos w=12u l=1u ng=6 ")
+    assert lines[1].startswith("XB OUT IN VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ")
+
+
+def test_output_gate_and_a_further_output(kit):
+    mirror = Mirror(unit(kit), 4, others=(("TAP", 1),), output_gate=True)
+    assert mirror.ports == ("IN", "OUT", "TAP", "GB", "VSS")
+    a, b, c = mirror.spice_lines()
+    assert a.startswith("XA IN IN VSS VSS ") and b.startswith("XB OUT GB VSS VSS ") and c.startswith("XC TAP GB VSS VSS ")
+    assert "ng=2 " in c
+
+
+def test_output_gate_is_strapped_below_the_row_over_the_rail(kit):
+    mirror = Mirror(unit(kit), 4, others=(("TAP", 1),), output_gate=True)
+    sketch = mirror.draw()
+    (gate,) = sketch.pins_of("GB")
+    (rail,) = sketch.pins_of("VSS")
+    assert gate.top < 0 and rail.top < gate.bottom
+    assert {port for port, _, _ in sketch.landings} == {"IN", "OUT", "TAP", "GB"}
+
+
+def test_bar_over_one_column_meets_the_metal2_area(kit):
+    sketch = Mirror(unit(kit), 4, others=(("TAP", 1),)).draw()
+    (bar,) = [shape for port, layer, shape in sketch.landings if port == "TAP"]
+    assert bar.width() * bar.height() >= kit.area_rule("Mn.d")
+
+
+@pytest.mark.parametrize("others, message", [
+    ((("OUT", 1),), "named apart"),
+    ((("TAP", 1), ("TAP", 2)), "named apart"),
+    ((("TAP", 0),), "units of TAP"),
+    ((("TAP", 1.5),), "units of TAP"),
+    (("TAP",), "pairs"),
+    ([("TAP", 1)], "pairs"),
+])
+def test_bad_further_outputs_refused(kit, others, message):
+    with pytest.raises(RuleError, match=message):
+        Mirror(unit(kit), 4, others=others)
+
+
+@pytest.mark.parametrize("reference", [0, 2.0, True])
+def test_reference_must_be_whole(kit, reference):
+    with pytest.raises(RuleError, match="reference"):
+        Mirror(unit(kit), 4, reference=reference)

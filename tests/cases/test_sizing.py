@@ -117,8 +117,9 @@ def test_load_room_without_a_load_device_fails():
 # SERIES STACKS IN THE OPERATING POINT
 def stack_values(members_vds):
     values = {}
-    for device in csa_sg13g2().devices:
-        keys = sizing.member_keys(device)
+    block = csa_sg13g2()
+    for device in block.devices:
+        keys = sizing.member_keys(block, device)
         for k, key in enumerate(keys):
             vds = members_vds[k] if device.role == "SK" else 0.3
             values.update({f"{key}[ids]": 1e-8, f"{key}[gm]": 2e-7, f"{key}[gds]": 1e-9,

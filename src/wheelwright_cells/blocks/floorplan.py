@@ -2,9 +2,10 @@ from dataclasses import dataclass, field
 
 from wheelwright_cells.layout import Sketch, box
 from wheelwright_cells.primitives import RuleError
-from wheelwright_cells.primitives.guarded import RING_OF, at_origin, ring_around
+from wheelwright_cells.primitives.guarded import RING_OF, at_origin, reach_ring, ring_around
 from wheelwright_cells.primitives.ring import GuardRing
-from wheelwright_cells.primitives.stack import stack, via_between
+from wheelwright_cells.primitives.row import square
+from wheelwright_cells.primitives.stack import PAD, stack, via_between
 from wheelwright_cells.units import length_nm, nm, um
 
 WIRE = 400           # stub, bus and riser width, the landing of a stacked via, nm
@@ -102,6 +103,85 @@ def device_part(kit, device, toward):
         return GuardRing(kit, ring.kind, ring.enclosed, ring.width, device.well)
 
     return _finish(kit, device.role, sketch, taps, ring_of, toward)
+
+
+def _land(kit, sketch, layer, x, y, via_x):
+    """Vias from a bar or pad on `layer` up to a Metal3 landing at x, adding no metal on `layer` itself.
+
+    From a Metal1 pad the via rises at via_x and Metal2 runs over to x, where the Metal3 landing is.
+    """
+    half = PAD // 2
+    if layer == "Metal1":
+        sketch.add("Via1", square(kit, kit.rule("V1.a"), via_x, y))
+        sketch.add("Metal2", box(min(x, via_x) - half, y - half, max(x, via_x) + half, y + half))
+    elif layer != "Metal2":
+        raise RuleError(f"a tap lands on Metal1 or Metal2, not {layer}")
+    sketch.add("Via2", square(kit, kit.rule("Vn.a"), x, y))
+    sketch.add("Metal3", box(x - half, y - half, x + half, y + half))
+
+
+def _spot(kit, port, landings, taken, span):
+    """A point on one of the port's landings, a track clear in x of every tap already placed.
+
+    A Metal2 bar takes its via anywhere along it. A Metal1 pad takes its via at its centre, and the
+    landing may move along Metal2 within `span` (x0, x1) when the pad's own x is taken.
+    """
+    def clear(x):
+        return all(abs(x - other) >= TRACK for other in taken)
+
+    for layer, shape in landings:
+        if layer == "Metal2":
+            reach = kit.snap_up(kit.rule("Vn.a") // 2 + kit.rule("Vn.c1"))
+            x = kit.snap_up(shape.left + reach)
+            while x <= shape.right - reach:
+                if clear(x):
+                    return layer, shape, x, x
+                x += kit.grid_nm * 10
+    for layer, shape in landings:
+        if layer == "Metal1":
+            centre = shape.center().x
+            centre -= centre % kit.grid_nm
+            for step in range(0, span[1] - span[0], kit.grid_nm * 10):
+                for x in (centre - step, centre + step):
+                    if span[0] + PAD // 2 <= x <= span[1] - PAD // 2 and clear(x):
+                        return layer, shape, x, centre
+    raise RuleError(f"port {port} has no landing a track clear of the taps at {sorted(taken)} nm")
+
+
+def core_part(kit, name, core, nets, toward):
+    """A Mirror, Pair or Cascode in its own guard ring, with a tap on a landing of each port in `nets`.
+
+    A tap's vias land on the port's own bar or pad with no wider metal there, because the bars of
+    other nets lie a space away. The cores leave Metal3 up free, so the landings climb there. A port
+    on the ring's rail needs no tap, because the core's ties reach the ring.
+    """
+    sketch = core.draw()
+    ring = ring_around(kit, core.polarity, sketch, RING_WIDTH, CLEARANCE)
+    sketch.merge(ring.draw())
+    reach_ring(sketch, ring)
+    x, y = _ring_tap(ring, toward)
+    taps = [Tap(ring.net, x, y)]
+    _stub_start(kit, sketch, taps[0], toward)
+    taken = [x]
+    for port, net in nets.items():
+        landings = [(layer, shape) for own, layer, shape in sketch.landings if own == port]
+        if not landings:
+            if net == ring.net:
+                continue
+            raise RuleError(f"{name}: port {port} ({net}) has no landing in its {type(core).__name__}")
+        core_box = sketch.bbox(("Metal1", "Metal2"))
+        layer, shape, x, via_x = _spot(kit, f"{name} {port}", landings, taken, (core_box.left, core_box.right))
+        y = shape.center().y
+        _land(kit, sketch, layer, x, y, via_x)
+        if toward == "down":
+            stack(kit, sketch, "Metal3", STUB[toward], x, y)
+        taps.append(Tap(net, x, y, STUB[toward]))
+        taken.append(x)
+    sketch.pins = []
+    sketch.landings = []
+    corner = sketch.bbox()
+    moved = [Tap(t.net, t.x - corner.left, t.y - corner.bottom, STUB[toward]) for t in taps]
+    return Part(name, at_origin(sketch), moved)
 
 
 def resistor_part(kit, name, resistor, a, b, toward):

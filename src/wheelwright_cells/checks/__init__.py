@@ -12,7 +12,7 @@ from wheelwright_cells.kits import KitError
 CHECKS = ("dummies", "centroid", "rings")
 ROW_KINDS = ("mirror", "pair")
 CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
-PATTERN = re.compile(r"[ABd]+")
+PATTERN = re.compile(r"[A-Gd]+")      # d for a dummy, A to G for the devices of a row
 
 
 class ManifestError(ValueError):
@@ -194,7 +194,7 @@ def _row_errors(row):
         errors.append(f"rail {row['rail']!r} is not a net name")
     errors += _box_errors(row["box_nm"])
     if not (isinstance(row["pattern"], str) and PATTERN.fullmatch(row["pattern"])):
-        errors.append(f"pattern {row['pattern']!r} is not a string of A, B and d")
+        errors.append(f"pattern {row['pattern']!r} is not a string of device letters A to G and d")
     return errors
 
 

@@ -136,7 +136,7 @@ def deck(block_netlist, condition, holding_in):
     csa = csa_sg13g2()
     saves, prints = [], []
     for device in csa.devices:
-        for key in member_keys(device):
+        for key in member_keys(csa, device):
             for quantity in ("ids", "gm", "gds", "vds", "vdss"):
                 prints.append(f"print {key}[{quantity}]")
     source = "Vhold in 0 {level}\n".format(level=START_LEVEL) if holding_in else f"Cdet in 0 {C_DET}\n"
@@ -175,9 +175,10 @@ def parse(log):
 
 def device_points(values):
     points = {}
-    for device in csa_sg13g2().devices:
+    block = csa_sg13g2()
+    for device in block.devices:
         try:
-            raw = [{q: values[f"{key}[{q}]"] for q in ("ids", "gm", "gds", "vds", "vdss")} for key in member_keys(device)]
+            raw = [{q: values[f"{key}[{q}]"] for q in ("ids", "gm", "gds", "vds", "vdss")} for key in member_keys(block, device)]
         except KeyError as missing:
             raise SizingError(f"the operating point lacks {missing}") from None
         # A series stack counts as the one long device it stands for: its whole V_DS against the V_DS,sat
@@ -188,9 +189,9 @@ def device_points(values):
     return points
 
 
-def member_keys(device):
+def member_keys(block, device):
     model = f"nsg13_lv_{device.mos.polarity}mos"
-    return [f"@n.xdut.x{member.lower()}.{model}" for member in device.mos.members(device.role)]
+    return [f"@n.xdut.x{member.lower()}.{model}" for member in block.members(device.role)]
 
 
 # REPORT

@@ -188,6 +188,8 @@ class Cascode:
         sketch.pin("GC", pads["GC"])
         sketch.pin("G", pads["G"])
         sketch.pin("S", source_bar)
+        sketch.landings += [("D", "Metal1", drain_bar), ("S", "Metal1", source_bar),
+                            ("G", "Metal1", pads["G"]), ("GC", "Metal1", pads["GC"])]
         return sketch
 
     def _draw_separate(self):

@@ -193,7 +193,8 @@ class Pair(OnUnit):
                             continue
                         # every bar spans the whole row, so that A's and B's are equally long
                         reach = (min(first, *xs), x) if side == "right" else (x, max(last, *xs))
-                        bar(kit, sketch, min(reach), max(reach), level - BAR // 2)
+                        shape = bar(kit, sketch, min(reach), max(reach), level - BAR // 2)
+                        sketch.landings.append((net, "Metal2", shape))
                         via(kit, sketch, x, level)
                         ends.append(level)
                 low = min(ends) - CONNECTOR // 2 - 150
