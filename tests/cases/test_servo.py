@@ -158,8 +158,29 @@ def test_hand_value_needs_four_positive_figures(zeroed):
 def test_servo_found_by_terminals_in_the_committed_netlist():
     found = servo.find_servo(loop.parse_netlist(committed("csa"), "csa").cell)
     assert [e.name for e in found.sink] == ["XSK_1", "XSK_2", "XSK_3", "XSK_4"]
-    assert found.gate == "S" and found.sense.name == "XSB" and found.reset.name == "XRST"
+    assert found.gate == "S" and [e.name for e in found.senses] == ["XSB"] and found.reset.name == "XRST"
     assert len(found.storage) == dict(csa_sg13g2().capacitors.groups)["cs"]
+
+
+def test_sense_fingers_in_parallel_count_as_one_device():
+    line = next(l for l in committed("csa").splitlines() if l.startswith("XSB "))
+    text = committed("csa").replace(line, line + "\n" + line.replace("XSB ", "XSB2 ", 1))
+    found = servo.find_servo(loop.parse_netlist(text, "csa").cell)
+    assert [e.name for e in found.senses] == ["XSB", "XSB2"]
+
+
+def test_sense_fingers_not_in_parallel_fail():
+    line = next(l for l in committed("csa").splitlines() if l.startswith("XSB "))
+    other = line.replace("XSB S OUT ST", "XSB2 S OUT SA", 1)
+    text = committed("csa").replace(line, line + "\n" + other)
+    with pytest.raises(loop.NetlistError, match="not in parallel"):
+        servo.find_servo(loop.parse_netlist(text, "csa").cell)
+
+
+def test_missing_sense_fails():
+    line = next(l for l in committed("csa").splitlines() if l.startswith("XSB "))
+    with pytest.raises(loop.NetlistError, match="no sense device"):
+        servo.find_servo(loop.parse_netlist(committed("csa").replace(line, ""), "csa").cell)
 
 
 def test_broken_sink_stack_fails():

@@ -20,7 +20,7 @@ AGREEMENT = 1.5              # measured over hand time constant, either way
 class Servo:
     sink: list        # members of the sink stack from IN down to VSS
     gate: str         # S, the sink's gate and the integrator's node
-    sense: object     # the pair's device with its gate on OUT
+    senses: list      # the pair's device with its gate on OUT, one element a finger after extraction
     reset: object
     storage: list     # MIM units from S to VSS
 
@@ -51,13 +51,17 @@ def find_servo(cell):
     senses = [e for e in mos if loop.is_piece(e.nodes[1], output)
               and any(n.lower() == gate.lower() for n in noise.channel(e))
               and not any(loop.is_piece(n, loop.port(cell, "IN")) or loop.is_piece(n, supply) for n in noise.channel(e))]
-    if len(senses) != 1:
-        raise NetlistError(f"{len(senses)} devices have their gate on OUT and their channel on {gate}, not one sense device")
+    if not senses:
+        raise NetlistError(f"no device has its gate on OUT and its channel on {gate}, so the servo has no sense device")
+    tails = {frozenset(n.lower() for n in noise.channel(e)) for e in senses}
+    if len(tails) != 1:
+        raise NetlistError(f"the {len(senses)} devices with their gate on OUT and their channel on {gate} are not in "
+                           "parallel, so they are not one sense device")
     storage = [e for e in cell.elements if e.letter == "x" and e.model == noise.MIM
                and {n.lower() for n in e.nodes} == {gate.lower(), ground.lower()}]
     if not storage:
         raise NetlistError(f"no {noise.MIM} lies between {gate} and {ground}")
-    return Servo(chain, gate, senses[0], devices.reset[0], storage)
+    return Servo(chain, gate, senses, devices.reset[0], storage)
 
 
 # HAND CALCULATION
@@ -131,7 +135,8 @@ def deck(header, netlist, cell, servo, irst):
     nodes = [loop.BENCH_NODES[port.lower()] for port in cell.ports]
     sink = [noise.mos_path(e) for e in servo.sink]
     quantities = [f"print @{path}[{q}]" for path in sink for q in ("gm", "gds", "gmb", "ids")]
-    quantities += [f"print @{noise.mos_path(servo.sense)}[gm]", f"print @{noise.mos_path(servo.reset)}[gds]"]
+    quantities += [f"print @{noise.mos_path(e)}[gm]" for e in servo.senses]
+    quantities += [f"print @{noise.mos_path(servo.reset)}[gds]"]
     return "\n".join([
         "* leakage servo: time constant against C_s / (G_m gm_sink R_F) with 10 nA into IN",
         f'.include "{header}"',
@@ -178,7 +183,7 @@ def run(arguments, environment):
 
     members = [{q: value(noise.mos_path(e), q) for q in ("gm", "gds", "gmb")} for e in servo.sink]
     sink_gm = stack_transconductance(members)
-    sense_gm = abs(value(noise.mos_path(servo.sense), "gm"))
+    sense_gm = sum(abs(value(noise.mos_path(e), "gm")) for e in servo.senses)
     reset_gds = value(noise.mos_path(servo.reset), "gds")
     storage = storage_capacitance(servo.storage)
     hand = hand_time_constant(storage, sense_gm, sink_gm, reset_gds)
