@@ -2,6 +2,7 @@
 * the same circuit with 10 nA of leakage into IN is benches/sg13g2/charge_leak.sp
 Vdd vdd 0 {vdd}
 .csparam vdd_set = {vdd}
+.csparam cf_drawn_set = {cf_drawn}
 
 * CSA WITH ITS DETECTOR, LOAD AND LEAKAGE
 Xdut vdd 0 in out 0 ibias irst csa
@@ -9,7 +10,7 @@ Cdet in 0 5p
 Cl out 0 1p
 Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
-Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
+Iq 0 in pulse(0 10u 50n 0.1n 0.1n 0.9n 1)
 Ileak 0 in dc 0 ac 0
 
 * AC CURRENT INTO OUT, FOR C_F
@@ -70,20 +71,37 @@ let cf_ff = -imag(y12)/(2*pi*1e6)*1e15
 print cf_ff
 set cfv = "$&cf_ff"
 
+* C_F against the drawn units
+if cf_drawn_set > 0
+else
+  echo "error: cf_drawn is not a positive capacitance"
+  quit 1
+end
+let cf_drawn_error_pct = 100*(cf_ff*1e-15/cf_drawn_set - 1)
+print cf_drawn_error_pct
+
 * step and rise
-* Steps of at most 1 ns: against 0.1 ns the extracted block at tt reads the same gain error within
-* 0.01 % and the same rise within 0.2 %, in a seventh of the time.
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+* The step comes 50 ns into a transient that starts at the operating point, and is read at its peak,
+* under 110 ns after the charge at every corner. Steps of at most 1 ns: against 0.1 ns the extracted
+* block at tt reads the same gain error within 0.01 % and the same rise within 0.2 %.
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
 let step_mv = (base - low)*1e3
+* OUT must have turned back by the end of the transient, or the minimum is no peak.
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let gain_error_pct = 100*((base - low)/(10e-15/($cfv*1e-15)) - 1)
 let l10 = base - 0.1*(base - low)
 let l90 = base - 0.9*(base - low)
 set l10v = "$&l10"
 set l90v = "$&l90"
-meas tran t10 when v(out)=$l10v fall=1 from=2u
-meas tran t90 when v(out)=$l90v fall=1 from=2u
+meas tran t10 when v(out)=$l10v fall=1 from=50n
+meas tran t90 when v(out)=$l90v fall=1 from=50n
 let rise_ns = (t90 - t10)*1e9
 print step_mv gain_error_pct rise_ns
 .endc

@@ -9,7 +9,7 @@ Cdet in 0 5p
 Cl out 0 1p
 Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
-Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
+Iq 0 in pulse(0 10u 50n 0.1n 0.1n 0.9n 1)
 Ileak 0 in dc 0 ac 0
 
 * AC CURRENT INTO OUT, FOR C_F
@@ -89,27 +89,34 @@ let servo_ratio_leak = servo_tau_us_leak/reset_tau_us_leak
 print servo_tau_us_leak reset_tau_us_leak servo_ratio_leak
 alter @ileak[acmag] = 0
 
-* step and rise
-tran 1n 2.6u 1.9u
-meas tran base_leak find v(out) at=1.99u
-meas tran low_leak min v(out) from=2u to=2.6u
+* step and rise, 50 ns into a transient from the operating point
+tran 1n 350n 0 1n
+meas tran base_leak find v(out) at=40n
+meas tran low_leak min v(out) from=50n to=350n
+meas tran tail_leak find v(out) at=350n
 let step_mv_leak = (base_leak - low_leak)*1e3
+* OUT must have turned back by the end of the transient, or the minimum is no peak.
+if tail_leak - low_leak > 1e-3*(base_leak - low_leak)
+else
+  echo "error: OUT is still falling at the end of the transient with leakage"
+  quit 1
+end
 let gain_error_pct_leak = 100*((base_leak - low_leak)/(10e-15/($cfv*1e-15)) - 1)
 let l10 = base_leak - 0.1*(base_leak - low_leak)
 let l90 = base_leak - 0.9*(base_leak - low_leak)
 set l10v = "$&l10"
 set l90v = "$&l90"
-meas tran t10_leak when v(out)=$l10v fall=1 from=2u
-meas tran t90_leak when v(out)=$l90v fall=1 from=2u
+meas tran t10_leak when v(out)=$l10v fall=1 from=50n
+meas tran t90_leak when v(out)=$l90v fall=1 from=50n
 let rise_ns_leak = (t90_leak - t10_leak)*1e9
 print step_mv_leak gain_error_pct_leak rise_ns_leak
 set stepv = "$&step_mv_leak"
 
 * undershoot with the servo carrying the leakage: OUT returning above its rest level after the step,
 * over 600 us (15 tau_F at the slowest corner)
-tran 50n 602u 0 200n
-meas tran rest_leak find v(out) at=1.99u
-meas tran over_leak max v(out) from=10u to=602u
+tran 50n 600u 0 200n
+meas tran rest_leak find v(out) at=40n
+meas tran over_leak max v(out) from=8u to=600u
 let undershoot_pct_leak = 100*(over_leak - rest_leak)*1e3/$stepv
 print undershoot_pct_leak
 .endc

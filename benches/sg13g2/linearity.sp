@@ -7,7 +7,7 @@ Cdet in 0 5p
 Cl out 0 1p
 Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
-Iq 0 in pulse(0 10u 2u 0.1n 0.1n 0.9n 1)
+Iq 0 in pulse(0 10u 50n 0.1n 0.1n 0.9n 1)
 
 * Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
 * chain between them far off and gmin and source stepping fail.
@@ -36,52 +36,96 @@ if ibias_pct < 99 or irst_pct < 99
 end
 
 * one transient for each charge; a 1 ns pulse of 1 uA carries 1 fC
-alter @iq[pulse] = [ 0 1u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+* Each step comes 50 ns into a transient from the operating point and is read at its peak. OUT must
+* have turned back by the end of the transient, or the minimum is no peak.
+alter @iq[pulse] = [ 0 1u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step0 = base - low
 set step0v = "$&step0"
 
-alter @iq[pulse] = [ 0 2.5u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+alter @iq[pulse] = [ 0 2.5u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step1 = base - low
 set step1v = "$&step1"
 
-alter @iq[pulse] = [ 0 5u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+alter @iq[pulse] = [ 0 5u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step2 = base - low
 set step2v = "$&step2"
 
-alter @iq[pulse] = [ 0 10u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+alter @iq[pulse] = [ 0 10u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step3 = base - low
 set step3v = "$&step3"
 
-alter @iq[pulse] = [ 0 20u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+alter @iq[pulse] = [ 0 20u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step4 = base - low
 set step4v = "$&step4"
 
-alter @iq[pulse] = [ 0 30u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+alter @iq[pulse] = [ 0 30u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step5 = base - low
 set step5v = "$&step5"
 
-alter @iq[pulse] = [ 0 40u 2u 0.1n 0.1n 0.9n 1 ]
-tran 1n 2.6u 1.9u
-meas tran base find v(out) at=1.99u
-meas tran low min v(out) from=2u to=2.6u
+alter @iq[pulse] = [ 0 40u 50n 0.1n 0.1n 0.9n 1 ]
+tran 1n 350n 0 1n
+meas tran base find v(out) at=40n
+meas tran low min v(out) from=50n to=350n
+meas tran tail find v(out) at=350n
+if tail - low > 1e-3*(base - low)
+else
+  echo "error: OUT is still falling at the end of the transient"
+  quit 1
+end
 let step6 = base - low
 set step6v = "$&step6"
 

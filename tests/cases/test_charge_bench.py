@@ -10,13 +10,14 @@ from wheelwright_cells.benches import loop
 
 ROOT = Path(__file__).parents[2]
 BENCH = ROOT / "benches/sg13g2/charge.sp"
+BIAS = ROOT / "benches/sg13g2/csa_bias.spice"
 UNIT_FF = 1.5 * 6.4 ** 2 + 0.040 * 4 * 6.4      # hand calculation of one 6.4 um cmim unit at tt, 62.464 fF
 
 
 @pytest.fixture(scope="module")
 def charge(tmp_path_factory, models, ngspice):
     extra = [f".lib {models}/models/cornerCAP.lib cap_typ", f".lib {models}/models/cornerRES.lib res_typ",
-             ".param irst_nominal=25n"]
+             f".include {BIAS}"]
     log = simulate(tmp_path_factory.mktemp("charge") / "run", BENCH.read_text(), models, ngspice,
                    [committed("csa")], extra=extra)
     return read_figures(log, ["cf_ff", "step_mv", "gain_error_pct", "rise_ns"])
