@@ -42,3 +42,60 @@ pytest, ``make check-layout`` and the primitives' sign-off took under 5 core-min
 At commit 4828522 the servo's long devices became stacks of 0.3/10 µm devices, 30 more PSP instances, and ``.ci/run`` on two cores took 5310 s, over the 3600 s of the budget. The CSA's sign-off alone took 157 core-minutes against 30. Part of that is the machine: the same tt charge deck of the extracted block took 71 s of CPU before the stacks and 93 s after, run side by side on one core each during that run, against about 30 s a run at b4e02f7. The overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.
 
 At commit d9297dc the CSA's sign-off took 117 core-minutes on eight cores, against 157 at 4828522 on two. The charge benches no longer carry a second copy of the block, which halves the devices of their 86 runs. Each start-up run now holds five ramps without leakage and two passes with leakage of ten servo time constants each, up to 11.5 ms of simulated time at ss, and the passes take steps of up to 300 ns with Gear integration where 100 ns had been needed with the trapezoidal rule. ``.ci/run`` at commit 4c2f7ef on a fresh clone with an empty HOME, on all eight cores, passed in 1459 s, with the CSA's sign-off at 895.8 s wall and 6468 s of CPU (108 core-minutes). It was not pinned to two cores. The CSA stays over its 30 core-minutes, and the overrun stands on ``signoff/pending`` as ``misses:csa-sg13g2-ci-budget``.
+
+Charge step after the operating point
+-------------------------------------
+
+Up to commit 1b3f74f the charge, ``charge_leak`` and linearity decks ran ``tran 1n 2.6u 1.9u`` with the 10 fC step at 2 µs. Every transient starts at the converged operating point, so the first 2 µs of each of the 83 charge runs measured nothing. At commit 526056c the step comes 50 ns into a transient of 350 ns, still with steps of at most 1 ns, and is read at its peak as before. In the d9297dc sign-off the peak came at most 92 ns after the charge over all 83 charge runs, and 103 ns after the 40 fC charge of the linearity bench, so the 300 ns after the step hold it with room. The peak is read at the same time after the step as before, so the droop through τ_F at the reading is unchanged. Each deck now fails when OUT has not turned back from its minimum by the end of the transient, because a minimum at the last point is no peak. The undershoot transient of ``charge_leak`` keeps its 600 µs after the step.
+
+Both decks of each bench were run at tt on the extracted netlist with ``/usr/bin/time signoff sim signoff/csa-sg13g2.toml BENCH --corner tt --samples 0``, the old ones at 1b3f74f and the new ones at 526056c, whose layouts are the same. The runs went one at a time, old and new in turn, twice, while other jobs loaded the machine, so the CPU times of the two passes differ by up to a fifth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - 1b3f74f
+     - 526056c
+   * - ``charge``
+     - ``gain_error_pct``
+     - −0.69873 %
+     - −0.69873 %
+   * -
+     - ``rise_ns``
+     - 16.155 ns
+     - 16.153 ns
+   * -
+     - CPU (user + system), two passes
+     - 31.2 s, 39.3 s
+     - 19.5 s, 22.2 s
+   * - ``charge_leak``
+     - ``gain_error_pct_leak``
+     - −0.63832 %
+     - −0.63832 %
+   * -
+     - ``rise_ns_leak``
+     - 16.168 ns
+     - 16.166 ns
+   * -
+     - ``undershoot_pct_leak``
+     - 3.040 %
+     - 3.042 %
+   * -
+     - CPU (user + system), two passes
+     - 68.9 s, 81.6 s
+     - 57.9 s, 62.9 s
+   * - ``linearity``
+     - ``error_pct``
+     - 0.01683 %
+     - 0.01670 %
+   * -
+     - step at 10 fC
+     - 19.609 mV
+     - 19.609 mV
+   * -
+     - CPU (user + system), two passes
+     - 142.8 s, 162.8 s
+     - 49.0 s, 57.5 s
+
+The gain errors agree to five digits and the rises within 0.003 ns. The seven linearity steps agree within 0.1 µV, and OUT's level before the step sits 0.3 µV higher 40 ns into the transient than 2 µs into it. A charge run now spends most of its time in four operating points, one for ``op``, one for each AC run of C_F and one for the transient, each about 3 s to 4 s at tt (ngspice's ``rusage`` in a copy of the tt run's deck at 526056c). Over 83 charge runs and three linearity runs the earlier step should save about 20 to 30 core-minutes of the CSA's sign-off, which the next full run will show.

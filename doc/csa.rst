@@ -221,6 +221,51 @@ In the schematic run of commit f02a719, before the servo and the resize, the noi
 
 In that run the loop crossed 0 dB at 21 MHz to 25 MHz. At tt the Tian probe read 80.98 dB and 84.4°, Middlebrook's double injection at the same break 80.98 dB and 84.4°, and the open loop with a DC-preserving break 81.02 dB (``tests/cases/test_loop.py``). The in-situ C_F at tt is 498.1 fF, 0.3 % under the hand calculation of 499.7 fF for eight 6.4 µm units. Before the bias filter the charge gain sat about 1 % high against it in every run, and with the filter it sits 0.4 % to 0.9 % low. Neither offset is explained yet.
 
+C_F against its drawn value
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``charge_gain`` holds the step against the C_F measured in the same run, so a wrong C_F moves both sides and passes (R17). The charge bench therefore also prints ``cf_drawn_error_pct``, the measured C_F against ``cf_drawn``, the eight units as drawn at the kit's typical capacitance:
+
+   C_drawn = 8 × (1.5 fF/µm² × (6.4 µm)² + 0.04 fF/µm × 4 × 6.4 µm) = 8 × 62.464 fF = 499.712 fF
+
+The area and edge terms are CJ and CJSW of ``cmim_core`` in ``capacitors_mod.lib``, with CJ set by ``cap_carea`` of ``cap_typ`` in ``cornerCAP.lib``. The value is a ``.param`` of ``benches/sg13g2/csa_bias.spice``, and ``tests/cases/test_cf_drawn.py`` holds it to the generator's cf group times the unit capacitance computed from the model file. The kit's ``cap_wcs`` and ``cap_bcs`` scale the area capacitance by 1.1 and 0.9 and leave the edge term, so the drawn C_F moves by ±9.8 % over the corners. Two rows of our configuration hold the figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corners
+     - limit
+   * - ``cf_drawn``
+     - tt
+     - ±3 %
+   * - ``cf_drawn_spread``
+     - tt, ss, ff
+     - ±13 %, the kit's ±10 % of area capacitance plus 3 %
+
+Figures of ``signoff sim signoff/csa-sg13g2.toml charge --corner CORNER --samples 0`` at commit 526056c, on the extracted netlist and, at tt, on the schematic (``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - C_F measured
+     - ``cf_drawn_error_pct``
+   * - schematic, tt
+     - 498.4 fF
+     - −0.26 %
+   * - extracted, tt
+     - 506.4 fF
+     - +1.34 %
+   * - extracted, ss
+     - 556.2 fF
+     - +11.31 %
+   * - extracted, ff
+     - 455.5 fF
+     - −8.84 %
+
+The wiring between IN and OUT adds 8.2 fF, or 1.6 %, on the extracted block. At ss the kit adds 9.8 % on top, which leaves 1.7 % to the limit of 13 %. A copy of commit 915ae48 with ``tests/faults/cf_half.patch`` applied, which deletes four of the eight units in the generator, reads 248.6 fF on its schematic at tt after ``make commit-views``, −50.3 %, and misses both rows, while ``charge_gain`` passes at −1.06 % with a step of 39.8 mV.
+
 Start-up
 ~~~~~~~~
 

@@ -189,3 +189,9 @@ A review of the CSA as landed on SG13G2, with a random draw of primitive sizes a
      - medium
      - Every coordinate that a primitive derives is on the grid, or the parameter is refused with its rule. The array's ring and rail take the grid point just below the unit's centre. Box corners and clearances are refused off the grid, and a length without a unit, not finite, complex or an array raises ``RuleError``. The refusals are tabled in ``doc/primitives.rst``.
      - ``tests/cases/test_mim.py`` holds every vertex and pin of both drawn sizes on the grid and refuses a side past Mim.g (75 µm passes, 75.005 µm fails). ``tests/cases/test_ring.py``, ``tests/cases/test_guarded.py`` and ``tests/cases/test_units.py`` hold the other refusals. The test cells ``mim_u5p215_cf2_cinj3_ctest5`` and ``mim_u4p045_cf7_cinj6`` pass DRC, LVS, PEX and LEF in ``signoff/primitives-sg13g2.toml`` at commit 4828522. With the old array code the same build failed DRC on both cells with ``metal5_drw_Offgrid``, ``metal1_pin_Offgrid`` and ``Pin.e``.
+   * - R17
+     - The charge-gain row could not see a wrong C_F.
+     - The row holds the step against the C_F measured in the same run, so an error in C_F moves both sides. With four of the eight C_F units deleted, C_F was 248 fF, the step 39.8 mV instead of 20 mV, and ``charge_gain`` passed at −1.22 %.
+     - medium
+     - The charge bench prints the measured C_F against ``cf_drawn``, 499.712 fF for eight 6.4 µm units at the kit's typical capacitance, a ``.param`` of ``benches/sg13g2/csa_bias.spice``. Two rows of ``signoff/csa-sg13g2.toml`` hold it: ``cf_drawn`` within 3 % at tt, and ``cf_drawn_spread`` within 13 % at tt, ss and ff, the kit's ±10 % of cmim area capacitance (``cap_wcs`` and ``cap_bcs`` in ``cornerCAP.lib``) plus 3 %.
+     - The ``cf_half`` entry of ``signoff/csa-sg13g2.toml`` deletes four C_F units in the generator (``tests/faults/cf_half.patch``). On a copy of commit 915ae48 with the patch, ``signoff sim signoff/csa-sg13g2.toml charge --schematic --samples 0 --corner tt`` read −50.3 % and missed both rows, while ``charge_gain`` passed at −1.06 %. ``tests/cases/test_cf_drawn.py`` holds ``cf_drawn`` to the generator's cf group and the model file's coefficients, the spread row's limits to ``cornerCAP.lib``, and the deck's figure on a known network 0.01 % inside and past each limit. On the extracted block at commit 526056c the figure reads +1.34 % at tt, +11.31 % at ss and −8.84 % at ff (``doc/csa.rst``).
