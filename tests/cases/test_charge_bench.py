@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -42,3 +43,38 @@ def test_step_against_the_charge(charge):
     # 10 fC on the measured C_F; the row's gain error is this ratio less one.
     expected_mv = 10e-15 / (charge["cf_ff"] * 1e-15) * 1e3
     assert charge["gain_error_pct"] == pytest.approx((charge["step_mv"] / expected_mv - 1) * 100, abs=0.01)
+
+
+# PEAK INSIDE THE TRANSIENT
+
+TURNED_BACK = """* OUT falls by 20 mV to a minimum at 130 ns and rises by a given fraction of that by 350 ns
+Vout out 0 pwl(0 0.745 50n 0.745 130n 0.725 350n {tail})
+.control
+{guard}
+echo "turned back"
+.endc
+.end
+"""
+
+
+def guard(deck):
+    """The deck's first transient, from the tran line to the end of the check that OUT turned back."""
+    text = (ROOT / "benches/sg13g2" / deck).read_text()
+    start = text.index("tran 1n 350n")
+    return text[start:text.index("\nend\n", start) + len("\nend")]
+
+
+@pytest.mark.parametrize("deck", ["charge.sp", "charge_leak.sp", "linearity.sp"])
+@pytest.mark.parametrize("fraction, turned", [(1.1e-3, True), (0.9e-3, False), (0, False)])
+def test_minimum_at_the_end_of_the_transient_fails(tmp_path, ngspice, deck, fraction, turned):
+    # The check passes only when OUT has risen by more than 0.1 % of the step from its minimum at 350 ns.
+    (tmp_path / "run.sp").write_text(TURNED_BACK.format(tail=0.725 + 0.02 * fraction, guard=guard(deck)))
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert (result.returncode == 0 and "turned back" in log) == turned, log[-2000:]
+    assert ("still falling" in log) != turned
+
+
+def test_every_linearity_charge_has_the_check():
+    text = (ROOT / "benches/sg13g2/linearity.sp").read_text()
+    assert text.count("tran 1n") == text.count(guard("linearity.sp")) == 7
