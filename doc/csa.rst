@@ -97,16 +97,79 @@ The sizing misses two of its own limits, which stand on ``signoff/pending``:
 Layout on SG13G2
 ----------------
 
-``CSA.draw()`` places every device as its own ``Mos`` in a guard ring on its body net, the bias filter's ``rhigh`` in a substrate ring, and C_F, C_inj, C_s and the filter's capacitor as groups of one ``MimArray`` with its ring of dummies. The helpers are in ``blocks/floorplan.py``. The block is 353 × 249 µm.
+``CSA.draw()`` draws the matched devices as the library's own primitives, each in its own guard ring, and every other device as a ``Mos`` in a ring on its body net. The bias filter's ``rhigh`` sits in a substrate ring, and C_F, C_inj, C_s and the filter's capacitor are groups of one ``MimArray`` with its ring of dummies. The helpers are in ``blocks/floorplan.py``.
 
-- The parts sit in four bands. Each band has a row under a routing channel and a row over it. The first band holds the signal path (MIN, RST, SX, SA, SB, SK, CASN, AUX and SINK under the channel, the PMOS load and the bias mirror over it), the second the bias chain, the filter's resistor and the power-on bypass, and the third and fourth the servo's long devices.
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - devices
+     - unit
+     - row
+   * - ``Mirror`` 8:8:4, PMOS
+     - BP (diode on IBIAS), BPN, AUXL
+     - 2 fingers of 8/1 µm
+     - 40 gates spread evenly in mirrored halves, a dummy at each end
+   * - ``Mirror`` 1:24:1, NMOS, output gate on BNF
+     - BN (diode), SINK, RSINK
+     - 2 fingers of 6/4 µm
+     - BN and RSINK side by side at the centre of 52 gates; the outputs' gates are strapped under the row to BNF, the diode's over it
+   * - ``Mirror`` 3:2, PMOS
+     - UP (diode on UD), UM
+     - 2 fingers of 0.5/10 µm
+     - 10 gates, ABABA in units
+   * - ``Pair`` ABBA, PMOS
+     - SA (gate IN), SB (gate OUT), tail ST
+     - 1/2 µm
+     - end dummies on their own diffusion; A's bars over the row, B's under it
+   * - ``Cascode``, PMOS
+     - SRCP under CASP
+     - 40 fingers of 8/1 µm each
+     - one stack a finger with a bare middle node, so Y is 40 nodes (Y1 to Y40)
+
+``Mirror`` gained three things for the block, each with tests in ``tests/cases/test_mirror.py``: a reference of more than one unit (3:2), further outputs on the same gate in the same row (AUXL, RSINK), and an output gate of its own, strapped below the row with the rail moved under it, for SINK, whose gate sits behind the filter. RSINK takes one unit of the sink's mirror, 12 µm where it was 4.8 µm, so node R's current is 1/24 of SINK's. MINR therefore went from 4.1 µm to two fingers of 5.5/0.5 µm. That puts R 1.5 mV above IN at tt on the schematic, as the 4.1 µm device did (1.2 mV), and costs about 6 µA more supply. One 10 µm finger, MIN's own, left R 6.5 mV below IN, because RSINK's drain sits 0.4 V above SINK's and carries about 12 % more than 1/24 of SINK's current, and MINR's drain-source voltage is half of MIN's. R_F then fell by a quarter at every condition of ``make sizing``. UP and UM keep their total widths (3 µm and 2 µm) in 0.5 µm fingers, because a mirror unit needs an even number of fingers. SA and SB keep 2/2 µm each, as two 1 µm fingers. The servo's NMOS loads, the tail's stack and the bypass's comparator pair UA and UB are still single devices or ``Series`` stacks.
+
+Each primitive's bars and pads are listed as landings, and the floorplan's taps land their vias on them with no wider metal on the bar's own layer, because the bars of other nets lie one space away. The cores leave Metal3 and above free. A shared cascode's two gate pads stand over one middle node, so one tap moves along Metal2 to a free track. ``make check-layout`` reads the block's four rows (the three mirrors and the pair), their end dummies, and the pair's centroid against IN and OUT, as well as its 35 rings.
+
+- The parts sit in four bands. Each band has a row under a routing channel and a row over it. The first band holds the signal path (MIN, RST, SX, CASN, AUX and the sink's mirror under the channel, the PMOS cascode and the IBIAS mirror over it), the second the bias chain, the filter's resistor and the power-on bypass, and the third and fourth the servo's long devices, with its pair and its sink over the fourth channel. The sink's mirror alone is 239 µm long, so the servo's pair and sink left the first band, whose lower row sets the block's width under the array.
 - The MIM array sits over the first channel, at the right, so its pins drop straight into it.
 - Stubs from a row under a channel rise on Metal3, and stubs from the row over it drop on Metal5, so the two rows never share a layer. Buses run on Metal4, one track per net. A net in more than one channel rises on Metal3 in the strip at the left edge.
 - The ports are Metal1 pads on that strip, at their buses in the first channel, with MIN the first part beside IN's pad.
 - IN takes the lowest track of the first channel and OUT the highest, with the rails and bias nets between them.
-- Only VSS taps the substrate. CW's n-well ring is on W, its body.
+- Only VSS taps the substrate.
 
 The first extraction showed that OUT must stay away from BNF, the sink's filtered gate. C_F's bottom-plate straps ran beside the filter capacitor's top-plate straps, 6.8 fF from OUT to BNF. A step on OUT then moves BNF by C/3.7 pF, SINK's 3.6 mS turns that into a current, and M_in takes it back from the detector's charge. The charge bench at tt read −2.01 % instead of about −0.6 %, and removing OUT's wiring capacitors from the extracted netlist restored the schematic's step. ``MimArray`` now takes an inward order, and the CSA's array places C_inj, C_F, C_s and the filter's units from the centre outwards. It also lists the groups so that C_F's bottom strap lies next to a VSS strap. OUT to BNF fell to 0.75 fF, and the step at tt to within 0.25 % of the schematic's step scaled by the extracted C_F.
+
+Servo offset
+------------
+
+The servo drives the DC drop across the reset device, IN less OUT, towards the offset of its pair SA and SB and of their NMOS loads. ``benches/sg13g2/offset.sp`` sweeps the leakage from 0 nA to 10 nA and prints the drop at both ends. No row reads it. We ran it with ``signoff sim signoff/csa-sg13g2.toml offset --corner tt``, once at 1.2 V and over the 40 low-voltage samples (``--samples 40 --at vdd=1.08``), on the extracted block before the pair was drawn as a ``Pair`` (commit 1b3f74f, its sign-off's netlist) and after (commit 12b161e, the same bench on its sign-off's netlist). At tt the drop without leakage agrees with the charge bench's V(IN) less V(OUT) of the same run to 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - layout of SA and SB
+     - drop, no leakage
+     - drop, 10 nA
+   * - tt, 1.2 V
+     - two lone devices
+     - −1.45 mV
+     - 2.57 mV
+   * - tt, 1.2 V
+     - ``Pair`` ABBA
+     - −1.33 mV
+     - 2.56 mV
+   * - 40 samples, tt, 1.08 V
+     - two lone devices
+     - mean −1.47 mV, σ 1.29 mV, −4.51 mV to 0.81 mV
+     - mean 2.85 mV, σ 1.88 mV, −1.04 mV to 6.94 mV
+   * - 40 samples, tt, 1.08 V
+     - ``Pair`` ABBA
+     - mean −1.18 mV, σ 1.26 mV, −6.34 mV to 0.40 mV
+     - mean 3.12 mV, σ 1.79 mV, −3.21 mV to 5.91 mV
+
+The spread hardly moves, because the kit's mismatch model draws each device's parameters at random from its gate area, which the pair keeps (2/2 µm a side), and it holds no gradient across the die. What the common centroid removes is the gradient part, which no simulation here represents. The systematic drop of about 1.4 mV without leakage and 2.6 mV with 10 nA comes from the servo's finite gain and its NMOS loads, which are still plain ``Series`` stacks. Either drop is a few percent of the 40 fC swing and moves OUT's rest level, not the gain.
 
 Results
 -------

@@ -267,7 +267,7 @@ def csa_sg13g2():
         # reset, its replica, and node R at IN's DC level from a copy of M_in at its current density
         Device("RST", mos("p", 2, 10, 1), "IN", "IRST", "OUT"),
         Device("REP", mos("p", 10, 1, 1), "IRST", "IRST", "R"),
-        Device("MINR", mos("p", 10, 0.5, 1), "R", "R", "VDD"),
+        Device("MINR", mos("p", 5.5, 0.5, 2), "R", "R", "VDD"),
         Device("RSINK", mos("n", 6, 4, 2), "R", "BNF", "VSS"),
 
         # bias from IBIAS
