@@ -91,8 +91,8 @@ The filter alone breaks start-up. The sink comes up late, the reset charges IN p
 
 The sizing misses two of its own limits, which stand on ``signoff/pending``:
 
-- R_F is 18.3 MΩ to 52.8 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
-- SRCP has 49 mV at slow-cold and CASP 34 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
+- R_F is 17.9 MΩ to 54.2 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
+- SRCP has 49 mV at slow-cold and CASP 33 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
 
 Layout on SG13G2
 ----------------
@@ -130,6 +130,26 @@ Layout on SG13G2
 ``Mirror`` gained three things for the block, each with tests in ``tests/cases/test_mirror.py``: a reference of more than one unit (3:2), further outputs on the same gate in the same row (AUXL, RSINK), and an output gate of its own, strapped below the row with the rail moved under it, for SINK, whose gate sits behind the filter. RSINK takes one unit of the sink's mirror, 12 µm where it was 4.8 µm, so node R's current is 1/24 of SINK's. MINR therefore went from 4.1 µm to two fingers of 5.5/0.5 µm. That puts R 1.5 mV above IN at tt on the schematic, as the 4.1 µm device did (1.2 mV), and costs about 6 µA more supply. One 10 µm finger, MIN's own, left R 6.5 mV below IN, because RSINK's drain sits 0.4 V above SINK's and carries about 12 % more than 1/24 of SINK's current, and MINR's drain-source voltage is half of MIN's. R_F then fell by a quarter at every condition of ``make sizing``. UP and UM keep their total widths (3 µm and 2 µm) in 0.5 µm fingers, because a mirror unit needs an even number of fingers. SA and SB keep 2/2 µm each, as two 1 µm fingers. The servo's NMOS loads, the tail's stack and the bypass's comparator pair UA and UB are still single devices or ``Series`` stacks.
 
 Each primitive's bars and pads are listed as landings, and the floorplan's taps land their vias on them with no wider metal on the bar's own layer, because the bars of other nets lie one space away. The cores leave Metal3 and above free. A shared cascode's two gate pads stand over one middle node, so one tap moves along Metal2 to a free track. ``make check-layout`` reads the block's four rows (the three mirrors and the pair), their end dummies, and the pair's centroid against IN and OUT, as well as its 35 rings.
+
+The block is 346 × 242 µm, 83,920 µm², against the stretch row's 40,000 µm² (86,245 µm² in the sign-off of commit 1b3f74f, before the redraw). Each part's own box, ring included, takes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - area
+   * - MIM array with its dummy ring and plate straps (136 × 207 µm)
+     - 28,090 µm²
+   * - the filter's 30 ``rhigh`` segments
+     - 3,062 µm²
+   * - the five primitives (sink mirror 2,708, cascode 1,345, IBIAS mirror 797, comparator mirror 632, pair 236)
+     - 5,718 µm²
+   * - the other 29 devices and stacks
+     - 3,247 µm²
+   * - channels, the port and riser strip, gaps and the corners left empty beside the array
+     - 43,804 µm²
+
+More than half is wiring and empty space, most of it the strip beside the array that the bands do not fill and the band under the array, which the sink's mirror alone spans. The array is set by C_s (128 units) and the filter's capacitor (59 units).
 
 - The parts sit in four bands. Each band has a row under a routing channel and a row over it. The first band holds the signal path (MIN, RST, SX, CASN, AUX and the sink's mirror under the channel, the PMOS cascode and the IBIAS mirror over it), the second the bias chain, the filter's resistor and the power-on bypass, and the third and fourth the servo's long devices, with its pair and its sink over the fourth channel. The sink's mirror alone is 239 µm long, so the servo's pair and sink left the first band, whose lower row sets the block's width under the array.
 - The MIM array sits over the first channel, at the right, so its pins drop straight into it.
@@ -328,6 +348,8 @@ Figures of ``signoff sim signoff/csa-sg13g2.toml charge --corner CORNER --sample
      - −8.84 %
 
 The wiring between IN and OUT adds 8.2 fF, or 1.6 %, on the extracted block. At ss the kit adds 9.8 % on top, which leaves 1.7 % to the limit of 13 %. A copy of commit 915ae48 with ``tests/faults/cf_half.patch`` applied, which deletes four of the eight units in the generator, reads 248.6 fF on its schematic at tt after ``make commit-views``, −50.3 %, and misses both rows, while ``charge_gain`` passes at −1.06 % with a step of 39.8 mV.
+
+On the block redrawn from the primitives (the sign-off run of commit 12b161e, extracted) C_F reads 509.7 fF at tt (+2.01 %), 559.8 fF at ss (+12.02 %) and 458.4 fF at ff (−8.27 %). The IN and OUT risers to the servo's pair, which moved to the fourth band, add about 3.3 fF, so the margin at ss is 1.0 % to the limit and 1.0 % at tt. A wider separation of the two risers, or the pair back in the first band at about 12,000 µm² more area, would win it back.
 
 Start-up
 ~~~~~~~~
