@@ -99,3 +99,10 @@ Both decks of each bench were run at tt on the extracted netlist with ``/usr/bin
      - 49.0 s, 57.5 s
 
 The gain errors agree to five digits and the rises within 0.003 ns. The seven linearity steps agree within 0.1 µV, and OUT's level before the step sits 0.3 µV higher 40 ns into the transient than 2 µs into it. A charge run now spends most of its time in four operating points, one for ``op``, one for each AC run of C_F and one for the transient, each about 3 s to 4 s at tt (ngspice's ``rusage`` in a copy of the tt run's deck at 526056c). Over 83 charge runs and three linearity runs the earlier step should save about 20 to 30 core-minutes of the CSA's sign-off, which the next full run will show.
+
+Redrawn block
+-------------
+
+The block drawn from the library's primitives (commit 12b161e) extracts to the same device count as before, one instance a finger, and the shared cascode's 40 middle nodes. Its sign-off (``signoff run signoff/csa-sg13g2.toml`` in the working tree, on the machine's eight cores while two other jobs used up to six of them) took 1320 s wall and 8514 s of user CPU, 142 core-minutes, before the charge decks' earlier step. The run folders' times, summed by bench, were charge 3637 s (83 runs), startup 2197 s, loop 1749 s, noise 1096 s, linearity 616 s, charge_leak 278 s and loop_leak 107 s. These are wall times of single-threaded runs on a loaded machine, so they overstate each run's CPU by about a seventh.
+
+The operating points take most of a loop or charge run: 4401 Newton iterations in the three operating points of one loop run at tt, of which the two AC sweeps themselves take 0.5 s of 11.9 s. Direct Newton converges in 5 iterations once every net of the block, the series stacks' inner nodes included, has a nodeset near its level. Branch ``bench-speed`` (commits 48ff52f, 706191f, 31c72a0 and 57d1532) holds a generator of those nodesets, larger step caps in the start-up bench and 5 ns steps in the noise bench's charge transients. Measured alone at tt on the extracted netlist of commit 1b3f74f, it brings loop from 20.4 s to 9.1 s, noise from 186.8 s to 29.1 s and startup from 376.4 s to 56.8 s a run. It is not merged yet, because its nodesets must be generated again for the redrawn block, whose schematic has nets that the old one lacks (Y1 to Y40), and a nodeset expression on a net that the extracted netlist lacks stops ngspice.
