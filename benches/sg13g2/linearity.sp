@@ -11,7 +11,7 @@ Iq 0 in pulse(0 10u 50n 0.1n 0.1n 0.9n 1)
 
 * Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
 * chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33
+.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(in)={vdd-0.45} v(out)={vdd-0.45}
 
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
@@ -39,10 +39,10 @@ end
 * Each step comes 50 ns into a transient from the operating point and is read at its peak. OUT must
 * have turned back by the end of the transient, or the minimum is no peak.
 alter @iq[pulse] = [ 0 1u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"
@@ -52,10 +52,10 @@ let step0 = base - low
 set step0v = "$&step0"
 
 alter @iq[pulse] = [ 0 2.5u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"
@@ -65,10 +65,10 @@ let step1 = base - low
 set step1v = "$&step1"
 
 alter @iq[pulse] = [ 0 5u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"
@@ -78,10 +78,10 @@ let step2 = base - low
 set step2v = "$&step2"
 
 alter @iq[pulse] = [ 0 10u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"
@@ -91,10 +91,10 @@ let step3 = base - low
 set step3v = "$&step3"
 
 alter @iq[pulse] = [ 0 20u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"
@@ -104,10 +104,10 @@ let step4 = base - low
 set step4v = "$&step4"
 
 alter @iq[pulse] = [ 0 30u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"
@@ -117,10 +117,10 @@ let step5 = base - low
 set step5v = "$&step5"
 
 alter @iq[pulse] = [ 0 40u 50n 0.1n 0.1n 0.9n 1 ]
-tran 1n 350n 0 1n
+tran 1n 600n 0 1n
 meas tran base find v(out) at=40n
-meas tran low min v(out) from=50n to=350n
-meas tran tail find v(out) at=350n
+meas tran low min v(out) from=50n to=600n
+meas tran tail find v(out) at=600n
 if tail - low > 1e-3*(base - low)
 else
   echo "error: OUT is still falling at the end of the transient"

@@ -47,8 +47,8 @@ def test_step_against_the_charge(charge):
 
 # PEAK INSIDE THE TRANSIENT
 
-TURNED_BACK = """* OUT falls by 20 mV to a minimum at 130 ns and rises by a given fraction of that by 350 ns
-Vout out 0 pwl(0 0.745 50n 0.745 130n 0.725 350n {tail})
+TURNED_BACK = """* OUT falls by 20 mV to a minimum at 130 ns and rises by a given fraction of that by the end of the transient
+Vout out 0 pwl(0 0.745 50n 0.745 130n 0.725 {end} {tail})
 .control
 {guard}
 echo "turned back"
@@ -60,15 +60,17 @@ echo "turned back"
 def guard(deck):
     """The deck's first transient, from the tran line to the end of the check that OUT turned back."""
     text = (ROOT / "benches/sg13g2" / deck).read_text()
-    start = text.index("tran 1n 350n")
+    start = text.index("tran 1n ")
     return text[start:text.index("\nend\n", start) + len("\nend")]
 
 
 @pytest.mark.parametrize("deck", ["charge.sp", "charge_leak.sp", "linearity.sp"])
 @pytest.mark.parametrize("fraction, turned", [(1.1e-3, True), (0.9e-3, False), (0, False)])
 def test_minimum_at_the_end_of_the_transient_fails(tmp_path, ngspice, deck, fraction, turned):
-    # The check passes only when OUT has risen by more than 0.1 % of the step from its minimum at 350 ns.
-    (tmp_path / "run.sp").write_text(TURNED_BACK.format(tail=0.725 + 0.02 * fraction, guard=guard(deck)))
+    # The check passes only when OUT has risen by more than 0.1 % of the step from its minimum at the end.
+    check = guard(deck)
+    end = check.split()[2]
+    (tmp_path / "run.sp").write_text(TURNED_BACK.format(tail=0.725 + 0.02 * fraction, end=end, guard=check))
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     log = result.stdout + result.stderr
     assert (result.returncode == 0 and "turned back" in log) == turned, log[-2000:]
