@@ -46,7 +46,7 @@ At commit d9297dc the CSA's sign-off took 117 core-minutes on eight cores, again
 Charge step after the operating point
 -------------------------------------
 
-Up to commit 1b3f74f the charge, ``charge_leak`` and linearity decks ran ``tran 1n 2.6u 1.9u`` with the 10 fC step at 2 µs. Every transient starts at the converged operating point, so the first 2 µs of each of the 83 charge runs measured nothing. At commit 526056c the step comes 50 ns into a transient of 350 ns, still with steps of at most 1 ns, and is read at its peak as before. In the d9297dc sign-off the peak came at most 92 ns after the charge over all 83 charge runs, and 103 ns after the 40 fC charge of the linearity bench, so the 300 ns after the step hold it with room. The peak is read at the same time after the step as before, so the droop through τ_F at the reading is unchanged. Each deck now fails when OUT has not turned back from its minimum by the end of the transient, because a minimum at the last point is no peak. The undershoot transient of ``charge_leak`` keeps its 600 µs after the step.
+Up to commit 1b3f74f the charge, ``charge_leak`` and linearity decks ran ``tran 1n 2.6u 1.9u`` with the 10 fC step at 2 µs. Every transient starts at the converged operating point, so the first 2 µs of each of the 83 charge runs measured nothing. At commit 526056c the step comes 50 ns into a transient of 350 ns, still with steps of at most 1 ns, and is read at its peak as before. In the d9297dc sign-off the peak came at most 92 ns after the charge over all 83 charge runs, and 103 ns after the 40 fC charge of the linearity bench, so the 300 ns after the step hold it with room. The peak is read at the same time after the step as before, so the droop through τ_F at the reading is unchanged. Each deck now fails when OUT has not turned back from its minimum by the end of the transient, because a minimum at the last point is no peak. On the redrawn block the 40 fC step of the linearity bench at ss had turned back by only 0.07 mV at 350 ns, under 0.1 % of its 71 mV, so that deck's transients run to 600 ns since commit bb96f03. The undershoot transient of ``charge_leak`` keeps its 600 µs after the step.
 
 Both decks of each bench were run at tt on the extracted netlist with ``/usr/bin/time signoff sim signoff/csa-sg13g2.toml BENCH --corner tt --samples 0``, the old ones at 1b3f74f and the new ones at 526056c, whose layouts are the same. The runs went one at a time, old and new in turn, twice, while other jobs loaded the machine, so the CPU times of the two passes differ by up to a fifth.
 
