@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIGS := $(sort $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml)))))
 
-.PHONY: all test views pytest check-layout pcell-lvs gmid sizing signoff pending commit-views review-cases clean
+.PHONY: all test views pytest check-layout pcell-lvs gmid sizing nodesets signoff pending commit-views review-cases clean
 
 all: signoff pending
 
@@ -36,6 +36,13 @@ gmid: $(BIN)/wheelwright
 # Operating point of every CSA device at every corner and crossing, outside CI; writes doc/csa_sizing.rst.
 sizing: views
 	$(BIN)/python -m wheelwright_cells.design.sizing cells/sg13g2/csa.spice build/sizing --report doc/csa_sizing.rst
+
+# First guesses of every CSA bench's operating point, from the schematic at tt, for the nets that the extracted
+# block names; run after a change of the block, outside CI.
+nodesets: views
+	signoff extract signoff/csa-sg13g2.toml csa
+	$(BIN)/python -m wheelwright_cells.benches.nodesets cells/sg13g2/csa.spice build/extracted/csa.spice \
+	  benches/sg13g2/csa_nodesets.spice
 
 # Each configuration runs once; wall and CPU time go to the log for the budget table.
 signoff: views

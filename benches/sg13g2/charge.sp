@@ -16,10 +16,6 @@ Ileak 0 in dc 0 ac 0
 * AC CURRENT INTO OUT, FOR C_F
 Iout 0 out dc 0 ac 0
 
-* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
-* chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(in)={vdd-0.45} v(out)={vdd-0.45}
-
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
 * whose last point is no operating point.
@@ -47,7 +43,7 @@ if ibias_pct < 99 or irst_pct < 99
   quit 1
 end
 
-* C_F from the held copy
+* C_F at the operating point
 * C_F is the block's transfer admittance from OUT to IN at 1 MHz, the current into IN held at AC ground
 * per volt on OUT. Two AC runs give it, a current into IN (a1, b1 on IN and OUT) and one into OUT (a2, b2):
 * y12 = a2/(a2 b1 - a1 b2). A second copy of the block with IN and OUT held by sources did the same, but

@@ -15,19 +15,17 @@ Ileak 0 in dc 0 ac 0
 * AC CURRENT INTO OUT, FOR C_F
 Iout 0 out dc 0 ac 0
 
-* S, the servo's capacitor, starts at its settled level as a first guess. Without it the operating point
-* with 10 nA fails to converge on the extracted block at ff, and ngspice stops with the servo unsettled.
-.nodeset v(xdut.s)=0.3
-* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
-* chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(in)={vdd-0.45} v(out)={vdd-0.45}
-
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
 * whose last point is no operating point.
 optran 1 1 1 0 0 0
 
 * PASS WITH 10 nA INTO IN
+* The leakage is swept up from 0, and its last point is the first guess of every later analysis. A
+* direct operating point with 10 nA stops up to 0.7 mV off the servo's balance, because the servo's
+* integrator leaves Newton slow along S, and at ff the undershoot then read 0.93 % for 2.12 %.
+dc ileak 0 10n 1n
+.include benches/sg13g2/csa_nodesets_update.spice
 alter ileak dc = 10n
 op
 * The ideal source holds VDD exactly at a converged point, so 1 mV allows for rounding only.

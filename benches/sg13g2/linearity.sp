@@ -9,10 +9,6 @@ Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
 Iq 0 in pulse(0 10u 50n 0.1n 0.1n 0.9n 1)
 
-* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
-* chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(in)={vdd-0.45} v(out)={vdd-0.45}
-
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
 * whose last point is no operating point.

@@ -17,10 +17,6 @@ Virst irst irst_sink 0
 Birst irst_sink 0 I = {irst_nominal}*min(max(v(irst_sink)/0.1, 0), 1)
 .csparam irst_nominal_a = {irst_nominal}
 
-* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
-* chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33 v(in)={vdd-0.45} v(out)={vdd-0.45}
-
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
 * whose last point is no operating point.

@@ -4,7 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
-CELLS = Path(__file__).parents[2] / "cells/sg13g2"
+ROOT = Path(__file__).parents[2]
+CELLS = ROOT / "cells/sg13g2"
+GUESSES = ROOT / "benches/sg13g2/csa_nodesets.spice"    # in every CSA header of signoff
 
 
 def read_figures(log, names):
@@ -34,16 +36,17 @@ def run_deck(folder, deck, models, ngspice, cells=(), library="cornerMOSlv.lib m
     """One ngspice run, at tt, 27 C and 1.2 V unless told, in its own folder with the header signoff writes; exit code and log."""
     folder.mkdir()
     init = (models / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    # The project's root on sourcepath, as signoff sets it, for a deck's .include of a project file.
+    (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (folder / "cells.spice").write_text("\n".join(cells))
 
     title, body = deck.split("\n", 1)
     header = [
         title,
         f".lib {models}/models/{library}",
-        *extra,
         f".temp {temp}",
         f".param vdd={vdd}",
+        *extra,
         ".include cells.spice",
     ]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)

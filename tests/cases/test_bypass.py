@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_run import committed, read_figures, simulate
+from ngspice_run import GUESSES, committed, read_figures, simulate
 
 ROOT = Path(__file__).parents[2]
 STARTUP = ROOT / "benches/sg13g2/startup.sp"
@@ -28,16 +28,18 @@ STARTUP_LINES = (
 )
 
 
-def run(folder, deck, models, ngspice, cells, corner="tt"):
+def run(folder, deck, models, ngspice, cells, corner="tt", guesses=True):
+    """One run with the header of the CSA configuration; a copy that lacks some of the block's nets runs
+    without its first guesses and keeps only their rest switch, so that the decks stay the same."""
     library, passive, temp, vdd = CORNERS[corner]
     assert BIAS.is_file(), f"{BIAS} is not committed"
     extra = [f".lib {models}/models/cornerCAP.lib cap_{passive}", f".lib {models}/models/cornerRES.lib res_{passive}",
-             f".include {BIAS}"]
+             f".include {BIAS}", f".include {GUESSES}" if guesses else ".param ns_rest=0"]
     return simulate(folder, deck, models, ngspice, cells, library, extra, temp, vdd, timeout=TIMEOUT_S)
 
 
 def startup_circuit(ramp):
-    """The start-up bench's supply, DUT, loads, sinks and first guesses, with one supply ramp."""
+    """The start-up bench's supply, DUT, loads and sinks, with one supply ramp; the first guesses come with the header."""
     assert STARTUP.is_file(), f"{STARTUP} is not committed"
     parts = STARTUP.read_text().split("\n.control\n")
     assert len(parts) == 2, f"{STARTUP} has {len(parts) - 1} control sections, not one"
@@ -130,6 +132,9 @@ def startup_deck(steps):
         "let out0 = v(out)",
         "print vdd_op ibias_pct irst_pct out0",
         'set out0v = "$&out0"',
+        # A transient with uic starts from the nodesets, so the guesses go to 0 V for a start from rest.
+        "alterparam ns_rest = 1",
+        "reset",
     ]
     for k, step in enumerate(steps):
         control += [
@@ -176,7 +181,7 @@ def test_timed_bypass_misses_after_a_slow_cold_ramp(tmp_path, models, ngspice):
     deck = startup_deck(["100n"])
     timed = timed_bypass_copy(tmp_path)
     assert "XCW W VDD W W" in timed and "XUA" not in timed
-    [old] = ramp_misses(run(tmp_path / "timed", deck, models, ngspice, [timed], "ss_cold"), 1, vdd)
+    [old] = ramp_misses(run(tmp_path / "timed", deck, models, ngspice, [timed], "ss_cold", guesses=False), 1, vdd)
     [product] = ramp_misses(run(tmp_path / "product", deck, models, ngspice, [committed("csa")], "ss_cold"), 1, vdd)
     assert old > 20, f"the timed bypass misses by {old} mV"
     assert product < 20, f"the product misses by {product} mV"

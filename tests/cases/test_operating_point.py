@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_run import committed, read_figures, run_deck
+from ngspice_run import GUESSES, committed, read_figures, run_deck
 from wheelwright_cells.benches import loop
 from wheelwright_cells.benches.loop import BenchError
 
@@ -14,7 +14,7 @@ FAULTS = ROOT / "tests/faults"
 
 def header_lines(models):
     return [f".lib {models}/models/cornerCAP.lib cap_typ", f".lib {models}/models/cornerRES.lib res_typ",
-            ".param irst_nominal=25n"]
+            ".param irst_nominal=25n", f".include {GUESSES}"]
 
 
 def patched(folder, bench, fault):

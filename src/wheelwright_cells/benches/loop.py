@@ -372,6 +372,7 @@ class Setup:
     irst: float
     environment: dict   # of every ngspice run
     guesses: dict = field(default_factory=dict)     # inner net -> first guess at the operating point, V
+    header_guesses: list = field(default_factory=list)   # (node, parameter) of the header's nodesets
 
 
 def surroundings(setup):
@@ -409,6 +410,70 @@ def operating_point(tail=""):
 
 OPERATING_POINT = operating_point()
 LEAKAGE = 10e-9                          # A into IN for the second pass
+
+
+# FIRST GUESSES OF THE HEADER
+# A CSA configuration includes the first guesses of benches/sg13g2/csa_nodesets.spice in every header.
+REST_SWITCH = "ns_rest"      # 1 puts every guessed node at 0 V, where a transient with uic starts
+NODESET = re.compile(rf"v\(([^()\s]+)\)=\{{\(1-{REST_SWITCH}\)\*(ns_\w+)\}}")
+
+
+def nodeset_line(node, name):
+    return f".nodeset v({node})={{(1-{REST_SWITCH})*{name}}}"
+
+
+def header_guesses(texts):
+    """The (node, parameter) pairs of the .nodeset lines of the texts, each as v(NODE)={(1-ns_rest)*ns_NAME}."""
+    pairs = []
+    for text in texts:
+        try:
+            lines = logical_lines(text)
+        except ValueError as error:
+            raise BenchError(f"the header: {error}") from None
+        for number, line in lines:
+            words = re.sub(r"\s*=\s*", "=", line).split()
+            if not words or words[0].lower() != ".nodeset":
+                continue
+            if len(words) < 2:
+                raise BenchError(f"line {number}: a .nodeset with no node")
+            for word in words[1:]:
+                match = NODESET.fullmatch(word.lower())
+                if not match:
+                    raise BenchError(f"line {number}: {word!r} is not v(NODE)={{(1-{REST_SWITCH})*ns_NAME}}")
+                pairs.append((match.group(1), match.group(2)))
+    nodes = [node for node, _ in pairs]
+    if len(set(nodes)) != len(nodes):
+        raise BenchError("a node has two nodesets")
+    return pairs
+
+
+def update_lines(pairs, last_point=False):
+    """Control lines that make the operating point just found, or the last point of a DC sweep, the first
+    guess of every later analysis, and reset. reset undoes every alter and option."""
+    if not pairs:
+        raise BenchError("no first guess to update")
+    lines = []
+    for node, name in pairs:
+        value = f"v({node})[length(v({node})) - 1]" if last_point else f"v({node})"
+        lines += [f"let ns_value = {value}", f"alterparam {name} = $&ns_value"]
+    return [*lines, "reset"]
+
+
+def leakage_pass(pairs):
+    """Lines that open a pass whose operating point carries the leakage, where the header holds first guesses.
+
+    From the guesses without leakage the operating point takes gmin stepping once, and it becomes the first
+    guess of the rest of the pass. The pass sets its alters after these lines, because reset undoes them."""
+    if not pairs:
+        return []
+    return [f"alter ileak dc = {LEAKAGE:g}", "op", *update_lines(pairs)]
+
+
+def first_guesses(cell, header):
+    """The bench's own first guesses on the nets that the header leaves, and the header's guesses."""
+    pairs = header_guesses(header_texts(header))
+    covered = {node for node, _ in pairs}
+    return {net: value for net, value in first_guess(cell).items() if f"xdut.{net.lower()}" not in covered}, pairs
 
 
 def nodesets(guesses):
@@ -572,7 +637,8 @@ def tian(setup, folder, leakage=False):
     control = tian_runs()
     tails = [""]
     if leakage:
-        control += [f"alter ileak dc = {LEAKAGE:g}", "alter @iprobe[acmag] = 0", "alter @vprobe[acmag] = 1",
+        control += [*leakage_pass(setup.header_guesses),
+                    f"alter ileak dc = {LEAKAGE:g}", "alter @iprobe[acmag] = 0", "alter @vprobe[acmag] = 1",
                     *operating_point("_leak"), *tian_runs("_leak")]
         tails.append("_leak")
     title = "loop gain, Tian probe at the split of OUT"
@@ -682,8 +748,8 @@ def prepare(environment, cell):
     dut = folder / "dut.spice"
     dut.write_text(text)
     (folder / "split.txt").write_text(describe(split, ports[-1]))
-    return folder, Setup(header.resolve(), dut.resolve(), name, ports, irst, dict(environment),
-                         first_guess(netlist.cell))
+    guesses, pairs = first_guesses(netlist.cell, header)
+    return folder, Setup(header.resolve(), dut.resolve(), name, ports, irst, dict(environment), guesses, pairs)
 
 
 # Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh chain

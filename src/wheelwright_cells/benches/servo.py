@@ -126,7 +126,7 @@ def storage_capacitance(units):
 
 
 # BENCH
-def deck(header, netlist, cell, servo, irst):
+def deck(header, netlist, cell, servo, irst, guesses, pairs):
     # The loop bench's sources, loads and sinks, without its instance line, which carries the probe's node.
     setup = loop.Setup(header, netlist, cell.name, [*cell.ports, "probe"], irst, {})
     surroundings = loop.surroundings(setup)
@@ -143,9 +143,10 @@ def deck(header, netlist, cell, servo, irst):
         f'.include "{netlist}"',
         *surroundings[:-1],
         " ".join(["Xdut", *nodes, cell.name]),
-        *loop.nodesets({**loop.first_guess(cell), servo.gate: FIRST_GUESS_V}),
+        *loop.nodesets(guesses),
         ".control",
         loop.NO_TRANSIENT_OP,
+        *loop.leakage_pass(pairs),
         f"alter ileak dc = {LEAKAGE:.6g}",
         "op",
         "let vdd_at_op = v(vdd)",
@@ -172,7 +173,9 @@ def run(arguments, environment):
     netlist = loop.parse_netlist(source.read_text(), arguments.cell)
     servo = find_servo(netlist.cell)
     irst = loop.irst_nominal(netlist.cell, loop.header_texts(header), environment)
-    log = loop.simulate(folder / "servo", "servo", deck(header.resolve(), source.resolve(), netlist.cell, servo, irst),
+    guesses, pairs = loop.first_guesses(netlist.cell, header)
+    log = loop.simulate(folder / "servo", "servo",
+                        deck(header.resolve(), source.resolve(), netlist.cell, servo, irst, guesses, pairs),
                         dict(environment))
 
     # the servo bench held VDD to 1 uV before the shared check came, and keeps that bound

@@ -13,6 +13,7 @@ Today the library holds the SG13G2 kit record and the primitives `Mos`, `GuardRi
 | `make check-layout` | runs the guard-ring, dummy and centroid checks on the GDS just built and its `build/sg13g2/manifest.json` |
 | `make pcell-lvs` | compares every device size of the committed schematics with the kit's SG13_dev PCell in the kit's KLayout LVS deck |
 | `make sizing` | runs the CSA's operating point at every corner, low supply and crossing, and writes `doc/csa_sizing.rst`. It runs outside CI, because two of its limits are still missed. |
+| `make nodesets` | writes `benches/sg13g2/csa_nodesets.spice`, the first guesses of every CSA bench's operating point, from the schematic at tt; after a change of the block, outside CI |
 | `make gmid` | builds the gm/ID tables of both low-voltage devices under `build/gmid` |
 | `make commit-views` | copies the SPICE and LEF just built over the committed ones in `cells/` and `lef/`, after a generator change |
 
