@@ -36,7 +36,7 @@ ELECTRONS = 1e4                      # charge of the transient, in electrons
 PULSE_START = 10e-9
 PULSE_EDGE = 0.1e-9
 PULSE_FLAT = 0.9e-9
-TRANSIENT = "tran 0.5n 1.2u 0 0.5n"
+TRANSIENT = "tran 0.5n 1.2u 0 5n"
 FLICKER = equations.FLICKER_FREQUENCIES
 WHITE_AGREEMENT = 0.02
 
@@ -132,19 +132,22 @@ def groups(devices):
 
 # NETLIST WITH THE FOLDING NODE ON A PORT
 
-def exposed(netlist, nets):
-    """The block under a new name with the given inner nets added as its last ports."""
+def with_injections(netlist, devices):
+    """The block under a new name with a silent current source across each group's channel, inside it, so
+    that every net keeps its own name and the header's first guesses still find it."""
     cell = netlist.cell
     cards = [loop.words_of(line) for line in netlist.before + netlist.after]
     subcircuits = {words[1].lower() for words in cards if len(words) > 1 and words[0].lower() == ".subckt"}
     name = f"{cell.name}_noise"
     while name.lower() in subcircuits:
         name += "_"
-    ports = [*cell.ports, *nets]
-    lines = [" ".join([".subckt", name, *ports, *cell.defaults]), *cell.params]
+    lines = [" ".join([".subckt", name, *cell.ports, *cell.defaults]), *cell.params]
     lines += [element.text() for element in cell.elements]
+    for role, members in groups(devices).items():
+        ends = channel(members[0])
+        lines.append(f"Iinject_{role} {ends[0]} {ends[1]} dc 0 ac 0")
     lines.append(f".ends {name}")
-    return "\n".join(netlist.before + lines + netlist.after) + "\n", name, ports
+    return "\n".join(netlist.before + lines + netlist.after) + "\n", name
 
 
 # DECK
@@ -182,8 +185,8 @@ def noise_command(output="shaped", source="iq"):
 class Bench:
     setup: loop.Setup
     devices: Devices
-    nodes: dict        # net of the block -> node of the bench
-    inner: list        # inner nets added as ports
+    nodes: dict        # port of the block -> node of the bench
+    block: object      # the block's parsed subcircuit, without the injections
     leakage: bool
     temperature: float
 
@@ -259,10 +262,10 @@ def analyses(bench, leak):
         lines.append("alter @iq[acmag] = 0")
         for role in groups(bench.devices):
             lines += [
-                f"alter @iinject_{role}[acmag] = 1",
+                f"alter @i.xdut.iinject_{role}[acmag] = 1",
                 f"ac dec 1 {FLICKER[0]:g} {FLICKER[1]:g}",
                 f"wrdata transfer_{role}{tail}.txt v(shaped)",
-                f"alter @iinject_{role}[acmag] = 0",
+                f"alter @i.xdut.iinject_{role}[acmag] = 0",
             ]
         lines.append("alter @iq[acmag] = 1")
     return lines
@@ -272,8 +275,7 @@ def deck(bench):
     setup = bench.setup
 
     # The loop bench's sinks and loads, without its instance line, which carries the probe's node.
-    ports = setup.ports[:len(setup.ports) - len(bench.inner)]
-    surroundings = loop.surroundings(loop.Setup(setup.header, setup.dut, setup.cell, [*ports, "probe"],
+    surroundings = loop.surroundings(loop.Setup(setup.header, setup.dut, setup.cell, [*setup.ports, "probe"],
                                                 setup.irst, setup.environment))
     if not surroundings[-1].startswith("Xdut "):
         raise BenchError("the loop bench's surroundings no longer end with the block's instance")
@@ -287,9 +289,6 @@ def deck(bench):
         *loop.nodesets(setup.guesses),
         charge_source("in"),
     ]
-    for role, members in groups(bench.devices).items():
-        ends = [bench.nodes[net.lower()] for net in channel(members[0])]
-        lines.append(f"Iinject_{role} {ends[0]} {ends[1]} dc 0 ac 0")
     if bench.leakage:
         # Open until the second pass, where the VCCS cancels the resistor's current and leaves its noise.
         lines += [f"Rshot in 0 {OPEN:g}", "Gshot in 0 in 0 0"]
@@ -299,6 +298,7 @@ def deck(bench):
     if bench.leakage:
         resistance = bench.shot_resistance
         control += [
+            *loop.leakage_pass(setup.header_guesses),
             f"alter ileak dc = {LEAKAGE:g}",
             f"alter rshot = {resistance:.9g}",
             f"alter @gshot[gain] = {-1 / resistance:.9g}",
@@ -817,19 +817,13 @@ def prepare(environment, cell, leakage):
     headers = loop.header_texts(header)
     irst = loop.irst_nominal(netlist.cell, headers, environment)
 
-    nodes = dict(loop.BENCH_NODES)
-    inner = []
-    for members in groups(devices).values():
-        for net in channel(members[0]):
-            if net.lower() not in nodes:
-                inner.append(net)
-                nodes[net.lower()] = f"node_{net.lower()}"
-    text, name, all_ports = exposed(netlist, inner)
+    text, name = with_injections(netlist, devices)
     dut = folder / "dut.spice"
     dut.write_text(text)
-    setup = loop.Setup(header.resolve(), dut.resolve(), name, all_ports, irst, dict(environment),
-                       loop.first_guess(netlist.cell))
-    return folder, Bench(setup, devices, nodes, inner, leakage, temperature(headers, environment))
+    guesses, pairs = loop.first_guesses(netlist.cell, header)
+    setup = loop.Setup(header.resolve(), dut.resolve(), name, list(netlist.cell.ports), irst, dict(environment),
+                       guesses, pairs)
+    return folder, Bench(setup, devices, dict(loop.BENCH_NODES), netlist.cell, leakage, temperature(headers, environment))
 
 
 def reference_cell(path, cell):
@@ -844,7 +838,7 @@ def reference_cell(path, cell):
 def run(arguments, environment):
     reference = reference_cell(arguments.roles, arguments.cell)
     folder, bench = prepare(environment, arguments.cell, arguments.leakage)
-    block = loop.parse_netlist(Path(bench.setup.dut).read_text(), bench.setup.cell).cell
+    block = bench.block
     roles = element_roles(block, reference)
     noisy = [element.name.lower() for element in block.elements if is_noisy(element)]
     log = simulate(folder, deck(bench), bench.setup.environment)
