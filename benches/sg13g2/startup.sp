@@ -9,12 +9,8 @@ Cl out 0 1p
 Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
 Ileak 0 in dc 0 ac 0
-
-* S, the servo's capacitor, starts at its settled level with 10 nA as a first guess, as in charge_leak.sp
-.nodeset v(xdut.s)=0.3
-* Both ends of the sink's filter start near their level, because Newton otherwise drives the rhigh
-* chain between them far off and gmin and source stepping fail.
-.nodeset v(xdut.bn)=0.33 v(xdut.bnf)=0.33
+* step pacing for the ramps with leakage, one pulse until set
+Vpace pace 0 pulse(0 1 0 300n 300n 300n 1.2u 1)
 
 .control
 * A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
@@ -43,6 +39,11 @@ end
 set out0v = "$&out0"
 
 * RAMPS FROM REST
+* ngspice starts a transient with uic from the nodesets, so ns_rest = 1 puts every guessed node at 0 V
+* (csa_nodesets.spice). reset undoes every alter and option, which the ramps therefore set after it.
+alterparam ns_rest = 1
+reset
+
 * Every node starts at 0 V. OUT is read 50 us after the ramp's end, where VDD must have arrived. Steps of
 * at most 100 ns, because the folding node falls by 0.9 V within 0.1 us once IN reaches its level, and
 * with 1 us steps ngspice stopped there on a timestep too small after a 10 us ramp at tt. Every ramp
@@ -90,6 +91,8 @@ let ramp_miss_mv = $worstv
 print settled ramp_miss_mv
 
 * PASS WITH 10 nA INTO IN
+alterparam ns_rest = 0
+reset
 * The operating point is reached by sweeping the leakage up from 0, which converges at every step.
 dc ileak 0 10n 1n
 let vdd_op_leak = v(vdd)[10]
@@ -108,6 +111,9 @@ if ibias_pct_leak < 99 or irst_pct_leak < 99
   quit 1
 end
 set out0v = "$&out0_leak"
+
+* the sweep's last point as the first guess of the AC run
+.include benches/sg13g2/csa_nodesets_update.spice
 alter ileak dc = 10n
 
 * the servo's time constant at this operating point, from the low corner of the band pass IN to OUT
@@ -124,8 +130,14 @@ set servo_tauv = "$&servo_tau_us_leak"
 alter @ileak[acmag] = 0
 
 * Ramps with the leakage flowing; every node starts at 0 V, C_s too, so the sink starts off. These run
-* for ten servo time constants, about 8 ms, so they take steps of up to 300 ns. With the trapezoidal
-* rule, 300 ns stopped on a timestep too small at ff, and Gear with 1 us at slow-cold.
+* for ten servo time constants, about 8 ms. Steps over 300 ns stop on a timestep too small at S a few us
+* after a 1 us ramp at tt, while SX charges C_s, and 300 ns over the whole pass took 26,000 steps. The
+* edges of Vpace, every 300 ns until 100 us after the ramp's end, hold the steps there, and the quiet
+* tail takes steps of up to 2 us. With the trapezoidal rule, 300 ns stopped at ff.
+alterparam ns_rest = 1
+reset
+option method=gear maxord=2 trtol=1
+alter ileak dc = 10n
 set settled_leakv = 1
 foreach ramp 1 100
   let ramp_s = $ramp*1e-6
@@ -133,7 +145,10 @@ foreach ramp 1 100
   alter @vdd[pwl] = [ 0 0 $ramp_sv $vddv ]
   let t_read = $ramp*1e-6 + 10*$servo_tauv*1e-6
   set t_readv = "$&t_read"
-  tran 10n $t_readv 0 300n uic
+  let pace_count = ceil(($ramp + 100)/1.2)
+  set pace_countv = "$&pace_count"
+  alter @vpace[pulse] = [ 0 1 0 300n 300n 300n 1.2u $pace_countv ]
+  tran 10n $t_readv 0 2u uic
   meas tran vdd_end_leak find v(vdd) at=$t_readv
   if abs(vdd_end_leak - vdd_set) < 1m
   else
