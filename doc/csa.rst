@@ -188,6 +188,12 @@ The servo drives the DC drop across the reset device, IN less OUT, towards the o
      - ``Pair`` ABBA
      - mean −1.18 mV, σ 1.26 mV, −6.34 mV to 0.40 mV
      - mean 3.12 mV, σ 1.79 mV, −3.21 mV to 5.91 mV
+   * - 40 samples, tt, 1.08 V, commit b0254a4
+     - ``Pair`` ABBA, MINR of two 5.5/0.5 µm fingers
+     - mean −1.40 mV, σ 1.15 mV, −3.84 mV to 0.73 mV
+     - mean 2.96 mV, σ 1.76 mV, −0.39 mV to 6.59 mV
+
+The last row is the block as it stands, after MINR went to two fingers (commit 478a7fb), with the bench's operating points from the first guesses of commit 42c3a43 (``signoff sim`` on the working tree of b0254a4). The drop is a few mV, and a direct operating point resolves IN and OUT only to ``reltol`` times their level, about 0.7 mV. The sweep lands closer: on the 23 of the 40 samples where ``option reltol=1e-5`` converges, it reads the same drop within 0.014 mV without leakage and within 0.046 mV with 10 nA. In the other 17 the tighter tolerance fails in gmin stepping, so the bench keeps the default.
 
 The spread hardly moves, because the kit's mismatch model draws each device's parameters at random from its gate area, which the pair keeps (2/2 µm a side), and it holds no gradient across the die. What the common centroid removes is the gradient part, which no simulation here represents. The systematic drop of about 1.4 mV without leakage and 2.6 mV with 10 nA comes from the servo's finite gain and its NMOS loads, which are still plain ``Series`` stacks. Either drop is a few percent of the 40 fC swing and moves OUT's rest level, not the gain.
 
@@ -356,7 +362,7 @@ Start-up
 
 The ``startup`` bench ramps the supply in 1, 10, 20, 50 and 100 µs in one ngspice run and reads OUT 50 µs after each ramp's end against its operating point. The row ``startup`` of the specification takes the 1 µs ramp, and our row ``startup_ramps`` the worst of the five. With 10 nA into IN, OUT must come within 20 mV of its operating point ten servo time constants after the 1 µs and the 100 µs ramps (``startup_leak``). It cannot within 50 µs of a ramp, because C_s starts discharged and only the leakage, through SX, charges its 8 pF to S's level of about 0.27 V, which takes at least 2.2 pC/10 nA = 0.22 ms. The architecture holds the start-up with leakage to ten servo time constants for that reason. The operating point with leakage is the last point of a DC sweep of the leakage from 0 nA to 10 nA. The ramps take Gear integration, because with the trapezoidal rule the extracted block stopped on a timestep too small at IBIAS's compliance knee after a 1 µs ramp at slow-cold.
 
-OUT's error in mV in the run of commit d9297dc on the extracted block:
+Every ramp starts from rest. ngspice starts a transient with ``uic`` from the nodesets, so the bench sets ``ns_rest`` to 1 before its ramps, which puts every net of the first guesses at 0 V (``benches/sg13g2/csa_nodesets.spice``). Up to commit b0254a4 the deck's own nodesets started S at 0.3 V and BN and BNF at 0.33 V in every ramp, so the filter that the power-on bypass must bridge started charged, and so did C_s. The tables below are from rest. OUT's error in mV in ``.ci/run`` at commit b0254a4, on the extracted block:
 
 .. list-table::
    :header-rows: 1
@@ -369,26 +375,28 @@ OUT's error in mV in the run of commit d9297dc on the extracted block:
      - 100 µs
      - with 10 nA, after 1 µs and 100 µs
    * - tt
-     - 0.38
-     - 0.76
-     - 0.81
-     - 3.39
-     - 2.20
-     - 0.12, 0.12
+     - 0.50
+     - 0.91
+     - 0.92
+     - 2.72
+     - 1.16
+     - 0.30, 0.30 (τ_s 780 µs)
    * - ss (85 °C, 1.08 V)
-     - 1.97
-     - 2.25
-     - 1.70
-     - 1.26
-     - 2.36
-     - 1.07, 1.07
+     - 2.34
+     - 2.38
+     - 2.09
+     - 5.83
+     - 6.48
+     - 0.33, 0.33 (τ_s 1091 µs)
    * - ff (−40 °C, 1.32 V)
-     - 3.19
-     - 3.18
-     - 3.20
-     - 2.61
-     - 2.39
-     - 0.26, 0.26
+     - 3.80
+     - 3.78
+     - 3.83
+     - 3.30
+     - 2.38
+     - 0.19, 0.19 (τ_s 363 µs)
+
+From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
 
 The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold on the schematic (R15). On a copy of the block with that bypass and the 12 MΩ filter, the error after a 20 µs ramp at slow-cold is 521 mV, against 0.09 mV for the block (``tests/cases/test_bypass.py``).
 
@@ -450,7 +458,7 @@ The model of equations (2.33) to (2.36) covers M_in, the sink and the reset, and
 Crossings
 ~~~~~~~~~
 
-Outside CI, ``signoff sim signoff/csa-sg13g2.toml startup --samples 0`` ran on the extracted block of commit d9297dc at the two crossings at the low supply, with ``--corner ss --at temp=-40 --at vdd=1.08`` and ``--corner ff --at temp=85 --at vdd=1.08``. OUT's error in mV:
+Outside CI, ``signoff sim signoff/csa-sg13g2.toml startup --samples 0`` ran on the extracted block of commit b0254a4 at the two crossings at the low supply, with ``--corner ss --at temp=-40 --at vdd=1.08`` and ``--corner ff --at temp=85 --at vdd=1.08``, every ramp from rest. OUT's error in mV:
 
 .. list-table::
    :header-rows: 1
@@ -463,21 +471,21 @@ Outside CI, ``signoff sim signoff/csa-sg13g2.toml startup --samples 0`` ran on t
      - 100 µs
      - with 10 nA, after 1 µs and 100 µs
    * - slow-cold
-     - 1.70
-     - 0.06
-     - 0.09
-     - 3.73
-     - 4.59
-     - not run
+     - 1.44
+     - 0.45
+     - 0.51
+     - 3.97
+     - 5.44
+     - 0.47, 0.47 (τ_s 1059 µs)
    * - fast-hot
-     - 1.75
-     - 4.43
-     - 3.29
-     - 1.20
-     - 4.02
-     - 0.20, 0.20 (τ_s 314 µs)
+     - 1.56
+     - 1.63
+     - 1.28
+     - 3.23
+     - 10.11
+     - 0.02, 0.02 (τ_s 296 µs)
 
-The worst error over both crossings is 4.59 mV against 20 mV, so the slow-cold case of R15 (438 mV after a 20 µs ramp on the extracted block) is mended. At slow-cold the DC sweep of the leakage reaches the operating point with 10 nA (OUT at 0.549 V), but the AC analysis that measures the servo's time constant, and so sets the length of the pass with leakage, fails in gmin and source stepping. Nodesets on S, IN and OUT and ``itl1=1000`` did not mend it, so the pass with leakage is not run there, and it stands on ``signoff/pending`` as ``misses:csa-startup-slow-cold-extracted``. The schematic settled there with 10 nA before the change.
+The worst error is 10.11 mV at fast-hot after a 100 µs ramp, half the 20 mV bound, where the charged start of commit d9297dc read 4.02 mV. At slow-cold the pass with 10 nA now runs. Its AC run had failed in gmin and source stepping when it started from the deck's few nodesets, and it converges from the sweep's last point. The slow-cold case of R15 (438 mV after a 20 µs ramp on the extracted block) stays mended from rest, at 0.51 mV.
 
 The loop ran at the same crossings before the change of the filter, after MIN went to 20 fingers. At fast-hot it read 79.8 dB and 85.4° on the schematic and 80.6 dB, 84.9° and 16.3 MHz on the extracted block, and 79.4 dB with 10 nA on both. It is not run again here.
 
@@ -606,6 +614,26 @@ Second figures:
 
   The schematic column comes from the servo bench on ``cells/sg13g2/csa.spice`` at commit 4828522 (``tests/cases/test_servo.py``), the extracted one from ``signoff sim signoff/csa-sg13g2.toml servo --samples 0`` after the sign-off run of that commit. The stack's own transconductance is checked against a finite difference of its drain current on four 0.3/10 µm devices, within 2 % (``tests/cases/test_servo.py``). The extracted block's time constant is 11 % longer than the schematic's at the same hand value. Its wiring adds 601 fF to S, 7.5 % on top of C_s, and 152 fF to SA, the mirror's diode node. The schematic reads 823.7 µs with the first capacitor added, 802.6 µs with the second and 855.9 µs with both, against 851.5 µs extracted (the servo bench on copies of ``cells/sg13g2/csa.spice``). The hand value counts the drawn units only.
 - The ENC that 10 nA adds in ``.noise``, in quadrature, against 2q(I_L + ΔI_servo) through the shaper's parallel term: 0.90 to 0.91 of the hand value (row ``enc_rise_hand``).
+
+The row ``undershoot_leak`` is not resolved. In the sign-off runs of commits 6798338 and b0254a4 at ss (3.61 % and 4.45 %, against 5 %) its maximum lies at the end of the 600 µs window, where OUT is still rising. ``benches/sg13g2/undershoot_window.sp`` runs the same step over 3 ms with steps of up to 1 µs, and the same transient without the charge (``signoff sim signoff/csa-sg13g2.toml undershoot_window --corner CORNER --samples 0`` at b0254a4, no row reads it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - row in the sign-off
+     - largest rise over 3 ms
+     - OUT without the charge, at 600 µs and 3 ms
+   * - tt
+     - 3.08 %
+     - 4.74 %
+     - +0.55 mV, +0.90 mV
+   * - ss
+     - 4.45 %
+     - 1.46 % at 265 µs
+     - −0.46 mV, −0.99 mV
+
+The bound of 5 % is 0.89 mV of the 18 mV step, and the transient drifts by about as much without any charge, so the row reads the drift, not the block's pulse response. At 600 µs at ss steps of 200 ns and 1 µs differ by 0.77 mV, and ``option abstol=1e-15`` changes neither run. It stands on ``signoff/pending`` as ``misses:csa-undershoot-leak-unresolved``. The mend is a reading against the run without the charge on the same time points, over a window that holds the peak, with the recovery bench (R23, R24).
 
 The loop bench with and without the servo agrees within 0.5 dB once both sit at one operating point. At tt the Tian probe reads 82.60 dB on the block and 80.98 dB on the same netlist with the servo's devices taken out, and Middlebrook (82.60 dB) and the open loop (82.66 dB) agree with the first. The 1.6 dB lies in the DC level of OUT, not in the servo's loop: taken out, the servo leaves M_in's gate current, about 80 pA, to the reset device, so OUT rests 2.5 mV below IN instead of 1.9 mV above it, and the PMOS load has little room (59 mV of margin on SRCP at tt). With a bench current of the sink's own DC current, 0.144 nA, drawn from IN of the netlist without the servo, OUT comes back to within 0.02 mV of the block's and the loop bench reads 82.44 dB, 0.16 dB from the block (``tests/cases/test_servo.py``). At the fast-hot crossing, where the load has 9 mV less room than R12 asks, the step is larger: 79.5 dB with the servo (``signoff sim signoff/csa-sg13g2.toml loop --schematic --samples 0 --corner ff --at temp=85 --at vdd=1.08``) against 74.1 dB before it. The gain's dependence on OUT's level is the load's, and it stands with R12 on ``misses:csa-sizing-crossing-margins``.
 

@@ -164,13 +164,13 @@ A review of the CSA as landed on SG13G2, with a random draw of primitive sizes a
      - The power-on bypass of the sink's filter was timed by CW and WD, so it joined the filter's ends only on a fast ramp. At slow-cold on the schematic OUT was 0.6 mV from its operating point 50 µs after a 1 µs ramp, 372 mV after 20 µs and 29 mV after 50 µs, and on the extracted block 438 mV after 20 µs. The start-up row tried the 1 µs ramp alone.
      - high
      - SU is held on by a comparator while BNF lies below BN: UA on BNF against two thirds of UB's current on BN, released 14 mV to 31 mV below BN, above the drop of SINK's gate leakage through the filter (2 mV to 12 mV). Two inverters put SU's gate at VSS once released. ``startup`` runs ramps of 1, 10, 20, 50 and 100 µs in one ngspice run, and the row ``startup_ramps`` holds the worst OUT error 50 µs after each ramp's end at 20 mV.
-     - ``startup_ramps`` in ``signoff run signoff/csa-sg13g2.toml`` at tt, ss and ff on the extracted block, and the crossings outside CI (``doc/csa.rst``, Crossings). ``tests/cases/test_bypass.py``: on a copy with the timed bypass put back (``tests/faults/timed_bypass.patch``) OUT misses by 521 mV after a 20 µs ramp at slow-cold, and the block by 0.09 mV; at tt G sits at VSS with SU's V_GS at −0.33 V, and the release lies more than 4 mV past the operating point. ``tests/cases/test_csa.py`` refuses a capacitor from VDD with its body on W.
+     - ``startup_ramps`` in ``signoff run signoff/csa-sg13g2.toml`` at tt, ss and ff on the extracted block, and the crossings outside CI (``doc/csa.rst``, Crossings). Up to commit b0254a4 the deck's nodesets started S, BN and BNF charged in every ramp, because ngspice starts a transient with ``uic`` from them. From rest the worst miss is 6.48 mV at ss and 10.11 mV at the fast-hot crossing. ``tests/cases/test_bypass.py``: on a copy with the timed bypass put back (``tests/faults/timed_bypass.patch``) OUT misses by 521 mV after a 20 µs ramp at slow-cold, and the block by 0.09 mV; at tt G sits at VSS with SU's V_GS at −0.33 V, and the release lies more than 4 mV past the operating point. ``tests/cases/test_csa.py`` refuses a capacitor from VDD with its body on W.
    * - R18
      - ``misses:csa-startup-slow-cold-extracted`` was a fault of the benches, not a second state of the block.
      - When gmin and source stepping failed, ngspice fell back to a transient operating point, which takes a ramped supply at 0 V, so the bench read both bias sinks off. One charge run (tt, 1.08 V, sample 20) rested on the same fallback.
      - medium
-     - Every deck and Python bench switches the fallback off (``optran 1 1 1 0 0 0``), so a failed operating point stops the run, and fails when v(VDD) at an operating point is more than 1 mV from {vdd}. The start-up pass with leakage reaches its operating point by a DC sweep of the leakage, and the others start S and the filter's ends at their levels (``.nodeset``). The charge benches read C_F from the block's own transfer admittance instead of a held copy whose servo had no loop.
-     - ``tests/cases/test_operating_point.py``: a start-up copy whose operating point sits at 0 V supply (``tests/faults/startup_op_at_zero.patch``) and a supply copy with no operating point must fail, and the VDD check fails just past 1 mV on either side. ``tests/cases/test_cf_two_port.py`` holds the C_F measurement against a hand calculation. ``signoff run signoff/csa-sg13g2.toml`` at commit d9297dc converges every operating point directly. At slow-cold on the extracted block the five ramps settle and the sweep reaches the operating point with leakage, but the AC analysis that times the pass with leakage does not converge, so that pass stays open on ``signoff/pending`` (``doc/csa.rst``, Crossings).
+     - Every deck and Python bench switches the fallback off (``optran 1 1 1 0 0 0``), so a failed operating point stops the run, and fails when v(VDD) at an operating point is more than 1 mV from {vdd}. Every bench starts from the block's own first guesses, 56 nets at their levels at tt (``benches/sg13g2/csa_nodesets.spice``, written by ``make nodesets``), so its operating points converge directly. A pass with leakage reaches its operating point by a DC sweep of the leakage (``charge_leak``, ``startup``, ``offset``) or once through gmin stepping (the command benches), and the rest of the pass starts from it. A direct operating point with 10 nA from guesses stops up to 0.7 mV off the servo's balance, because the servo's integrator leaves Newton slow along S. The charge benches read C_F from the block's own transfer admittance instead of a held copy whose servo had no loop.
+     - ``tests/cases/test_operating_point.py``: a start-up copy whose operating point sits at 0 V supply (``tests/faults/startup_op_at_zero.patch``) and a supply copy with no operating point must fail, and the VDD check fails just past 1 mV on either side. ``tests/cases/test_cf_two_port.py`` holds the C_F measurement against a hand calculation. ``tests/cases/test_nodesets.py`` regenerates the first guesses and fails when the committed file differs, holds the operating point with and without them within 0.1 mV, and starts a transient with ``uic`` from rest only with ``ns_rest``. ``signoff run signoff/csa-sg13g2.toml`` at commit d9297dc converges every operating point directly. At slow-cold on the extracted block the AC analysis that times the pass with leakage did not converge from the deck's few nodesets. Since commit b0254a4 it starts from the sweep's last point, and the pass settles there within 0.47 mV (``doc/csa.rst``, Crossings).
    * - R19
      - The bias filter's own resistor was the largest noise source.
      - ``.noise`` at tt on the schematic: 502 e⁻ in all, of which the filter's 1 MΩ ``rhigh`` 308 e⁻, M_in 280 e⁻, SINK 177 e⁻ and AUXL 127 e⁻.
