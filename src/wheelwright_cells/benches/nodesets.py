@@ -49,8 +49,8 @@ def kept_nets(schematic, extracted, cell="csa"):
     netlist lacks stops ngspice. Nets that extraction leaves unnamed (inside a stack of parallel cascodes,
     between series resistors) start without a guess."""
     ours, parsed = inner_nets(schematic, cell)
-    theirs, _ = inner_nets(extracted, cell)
-    kept = [net for net in ours if net in set(theirs)]
+    theirs = set(inner_nets(extracted, cell)[0])
+    kept = [net for net in ours if net in theirs]
     if not kept:
         raise NodesetError(f"the extracted {cell} names none of the schematic's inner nets")
     for net in kept:

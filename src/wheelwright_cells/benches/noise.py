@@ -130,7 +130,7 @@ def groups(devices):
     return {"min": devices.input, "sink": devices.sink}
 
 
-# NETLIST WITH THE FOLDING NODE ON A PORT
+# NETLIST WITH THE INJECTION SOURCES
 
 def with_injections(netlist, devices):
     """The block under a new name with a silent current source across each group's channel, inside it, so
