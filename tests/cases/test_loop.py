@@ -434,3 +434,38 @@ def test_leakage_pass_without_its_table_fails(tmp_path):
     (tmp_path / "voltage_run_leak.txt").write_text("frequency v(out) v(out) i(vprobe) i(vprobe)\n")
     with pytest.raises(loop.SimulationError, match="holds no sweep"):
         loop.columns(tmp_path / "voltage_run_leak.txt", ["v(out)", "i(vprobe)"])
+
+
+# SECOND SOLVER
+class Stop(Exception):
+    pass
+
+
+def solver_runs(tmp_path, monkeypatch, first_error):
+    calls = []
+
+    def fake(folder, name, text, environment):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise loop.SimulationError(f"ngspice failed in {folder / name}.sp: {first_error}")
+        raise Stop
+
+    monkeypatch.setattr(loop, "simulate", fake)
+    setup = loop.Setup(tmp_path / "header.spice", tmp_path / "dut.spice", "csa_split",
+                       ["VDD", "VSS", "IN", "OUT", "INJ", "IBIAS", "IRST", "OUT_AMP"], 25e-9, {})
+    with pytest.raises((Stop, loop.SimulationError)) as raised:
+        loop.tian(setup, tmp_path, leakage=True)
+    return calls, raised.value
+
+
+def test_tian_deck_runs_again_with_klu_where_sparse_finds_no_operating_point(tmp_path, monkeypatch):
+    calls, _ = solver_runs(tmp_path, monkeypatch, "Error: The operating point could not be simulated successfully.")
+    assert [name for name, _ in calls] == ["tian", "tian_klu"]
+    assert loop.SOLVER not in calls[0][1]
+    assert loop.SOLVER in calls[1][1].splitlines()
+
+
+def test_tian_deck_keeps_any_other_failure(tmp_path, monkeypatch):
+    calls, error = solver_runs(tmp_path, monkeypatch, "Error: no such vector v(out)")
+    assert [name for name, _ in calls] == ["tian"]
+    assert isinstance(error, loop.SimulationError)

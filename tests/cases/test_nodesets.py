@@ -139,7 +139,8 @@ def test_update_takes_every_guess_from_the_operating_point_or_the_sweep_and_rese
 
 def test_a_leakage_pass_takes_its_operating_point_as_first_guess_where_the_header_guesses():
     pairs = [("xdut.s", "ns_s")]
-    assert loop.leakage_pass(pairs) == ["alter ileak dc = 1e-08", "op", *loop.update_lines(pairs)]
+    assert loop.leakage_pass(pairs) == ["dc ileak 0 1e-08 1e-09", *loop.update_lines(pairs, last_point=True)]
+    assert loop.leakage_pass(pairs, sweep=False) == ["alter ileak dc = 1e-08", "op", *loop.update_lines(pairs)]
     assert loop.leakage_pass([]) == []
 
 

@@ -33,6 +33,10 @@ SUPPLY_TOLERANCE_V = 1e-3                # the ideal source holds VDD exactly at
 # A failed operating point must stop the run, because ngspice would otherwise fall back to a transient
 # whose last point is no operating point.
 NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
+# The Tian deck's second solver. With the default sparse solver the split netlist finds no operating point
+# with 10 nA at the slow-cold crossing, neither directly nor by a sweep, which stops at 3 nA. KLU finds it
+# there but none at ss with bcs passives, so the deck runs again with KLU only where sparse fails.
+SOLVER = ".option klu"
 
 SCALES = {"meg": 1e6, "mil": 25.4e-6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -459,14 +463,18 @@ def update_lines(pairs, last_point=False):
     return [*lines, "reset"]
 
 
-def leakage_pass(pairs):
+def leakage_pass(pairs, sweep=True):
     """Lines that open a pass whose operating point carries the leakage, where the header holds first guesses.
 
-    From the guesses without leakage the operating point takes gmin stepping once, and it becomes the first
-    guess of the rest of the pass. The pass sets its alters after these lines, because reset undoes them."""
+    The leakage is swept up from zero in ten steps, because a direct operating point from the guesses without
+    leakage finds none at the slow-cold crossing and elsewhere stops up to reltol times V(IN) off the servo's
+    balance. The sweep's last point becomes the first guess of the rest of the pass. The pass sets its alters
+    after these lines, because reset undoes them."""
     if not pairs:
         return []
-    return [f"alter ileak dc = {LEAKAGE:g}", "op", *update_lines(pairs)]
+    if not sweep:
+        return [f"alter ileak dc = {LEAKAGE:g}", "op", *update_lines(pairs)]
+    return [f"dc ileak 0 {LEAKAGE:g} {LEAKAGE / 10:g}", *update_lines(pairs, last_point=True)]
 
 
 def first_guesses(cell, header):
@@ -480,7 +488,7 @@ def nodesets(guesses):
     return [f".nodeset v(xdut.{net.lower()})={value:g}" for net, value in guesses.items()]
 
 
-def deck(setup, title, probe, control):
+def deck(setup, title, probe, control, options=()):
     return "\n".join([
         f"* {title}",
         f'.include "{setup.header}"',
@@ -488,6 +496,7 @@ def deck(setup, title, probe, control):
         *surroundings(setup),
         *probe,
         *nodesets(setup.guesses),
+        *options,
         ".control",
         NO_TRANSIENT_OP,
         "set wr_singlescale",
@@ -637,12 +646,19 @@ def tian(setup, folder, leakage=False):
     control = tian_runs()
     tails = [""]
     if leakage:
-        control += [*leakage_pass(setup.header_guesses),
+        # The split netlist's leakage sweep stops at 8 nA at ss, so this pass takes a direct operating point.
+        control += [*leakage_pass(setup.header_guesses, sweep=False),
                     f"alter ileak dc = {LEAKAGE:g}", "alter @iprobe[acmag] = 0", "alter @vprobe[acmag] = 1",
                     *operating_point("_leak"), *tian_runs("_leak")]
         tails.append("_leak")
     title = "loop gain, Tian probe at the split of OUT"
-    log = simulate(folder, "tian", deck(setup, title, probe, control), setup.environment)
+    try:
+        log = simulate(folder, "tian", deck(setup, title, probe, control), setup.environment)
+    except SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"loop: {error}; the Tian deck runs again with {SOLVER}", file=sys.stderr)
+        log = simulate(folder, "tian_klu", deck(setup, title, probe, control, [SOLVER]), setup.environment)
     passes = []
     for tail in tails:
         check_supply(log, supply_level(setup.environment), tail)
