@@ -89,10 +89,9 @@ The filter alone breaks start-up. The sink comes up late, the reset charges IN p
 - The release leaves BNF up to about 29 mV below its operating level (at ss and 85 °C), and from there it settles through the filter's time constant of about 110 µs. The start-up tables below hold the result.
 - SINK's gate-drain capacitance is large at L = 4 µm, and the folding node's jump when the amplifier leaves its rail at the end of start-up kicks BNF up. Above BN the comparator does not act, so BNF settles back through the filter. At slow-cold after a 100 µs ramp BNF ends 10 mV above BN 50 µs after the ramp, and OUT 3.6 mV from its operating point on the schematic.
 
-The sizing misses two of its own limits, which stand on ``signoff/pending``:
+At one IRST R_F spreads over 17.9 MΩ to 54.2 MΩ, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R. IRST is therefore the reset's tuning input. ``make sizing`` finds at every corner and crossing the IRST that sets R_F to 30 MΩ, 14.6 nA at ff to 45.3 nA at ss, and there R_F is 30.0 MΩ to 30.3 MΩ and τ_F 13.5 µs to 16.5 µs (``doc/csa_sizing.rst``). The pin sinks that current with at least 0.1 V of compliance everywhere. Slow-cold is the tightest, where the pin sits at 0.128 V with 26.9 nA and reaches 0.1 V at 83.9 nA. The benches of the sign-off keep the nominal 25 nA.
 
-- R_F is 17.9 MΩ to 54.2 MΩ over the corners at one IRST, against 20 MΩ to 50 MΩ, because a reset device in weak inversion scales with kT/q and with the few millivolts between IN and R.
-- SRCP has 49 mV at slow-cold and CASP 33 mV at fast-hot, against 50 mV, because the cascode's bias does not share the room that V_SG(MIN) leaves between the two devices evenly over temperature. The room itself meets R12 at every condition.
+The sizing misses one of its own limits, which stands on ``signoff/pending``. SRCP has 49 mV at slow-cold and CASP 33 mV at fast-hot, against 50 mV. At fast-hot OUT rests 13 mV above IN, because the servo has lost its balance there (fourth review, R22), and that 13 mV comes off the load's two devices. The room itself meets R12 at every condition.
 
 Layout on SG13G2
 ----------------

@@ -24,7 +24,7 @@ The plan of the readout channel went through one design review before any design
      - After the supply ramp IN sits at 0.2 V to 0.5 V, and only M_rst charges its 6 pF to 7 pF. A 0.15/40 µm device at 24 MΩ settles in 54 µs to 75 µs against 50 µs.
      - high
      - M_rst with W/L of at least 0.1, R_F of 20 MΩ to 50 MΩ and τ_F of 10 µs to 25 µs at every corner, and at least 0.3 µA of start-up current at ss. The sizing code prints charge time plus tail for every corner.
-     - ``tests/cases/test_sizing.py`` rejects a reset of L = 40 µm at R_F = 100 MΩ. ``signoff run signoff/csa-sg13g2.toml`` at commit f02a719 settles the schematic at tt, ss and ff, and ``signoff sim ... startup --schematic --corner ss --at temp=-40`` at the slow-cold crossing within 1.6 mV. The reset's replica takes its source from a copy of M_in, not from OUT, so the reset carries 0.66 µA to 2.9 µA of start-up current (``doc/csa.rst``). R_F spreads over 17 MΩ to 51 MΩ, which stands as ``misses:csa-sizing-reset-range``.
+     - ``tests/cases/test_sizing.py`` rejects a reset of L = 40 µm at R_F = 100 MΩ. ``signoff run signoff/csa-sg13g2.toml`` at commit f02a719 settles the schematic at tt, ss and ff, and ``signoff sim ... startup --schematic --corner ss --at temp=-40`` at the slow-cold crossing within 1.6 mV. The reset's replica takes its source from a copy of M_in, not from OUT, so the reset carries 0.66 µA to 2.9 µA of start-up current (``doc/csa.rst``). At the nominal 25 nA R_F spreads over 17.9 MΩ to 54.2 MΩ. ``make sizing`` tunes IRST at every corner and crossing to set R_F to 30 MΩ (14.6 nA at ff to 45.3 nA at ss), holds that current inside the range the pin sinks with 0.1 V of compliance, and judges R_F, τ_F and the start-up current there: 30.0 MΩ to 30.3 MΩ and 13.5 µs to 16.5 µs at every condition, and 1.30 µA at ss (``doc/csa_sizing.rst``). At tt a copy of the reset device alone, its drain stepped by 1 mV, reads R_F within 0.9 % of the model's gds.
    * - R3
      - The CI budget does not close on 2 cores.
      - Eight minutes on 8 cores for each of five configurations is 320 core-minutes against 120. About 310 SKY130 ngspice runs each spend seconds loading models, and the charge bench repeated seven amplitudes in every mismatch sample.

@@ -137,3 +137,101 @@ def test_stack_missing_a_member_fails():
     del values["@n.xdut.xsk_3.nsg13_lv_nmos[vds]"]
     with pytest.raises(sizing.SizingError, match="xsk_3"):
         sizing.device_points(values)
+
+
+# IRST TUNING
+def sweep(*rows):
+    """(IRST in nA, R_F in MOhm, V(IRST)) to the units of the sweep."""
+    return [(current * 1e-9, resistance * 1e6, pin) for current, resistance, pin in rows]
+
+
+def test_tuning_interpolates_on_log_scales():
+    # R_F = 900 MOhm nA / IRST crosses 30 MOhm at exactly 30 nA
+    points = sweep((20, 45, 0.3), (40, 22.5, 0.3))
+    assert sizing.tuning_current(points) == pytest.approx(30e-9)
+
+
+def test_tuning_takes_the_least_crossing_in_either_order():
+    points = sweep((10, 60, 0.3), (20, 25, 0.3), (30, 35, 0.3), (40, 20, 0.3))
+    for order in (points, points[::-1]):
+        assert 10e-9 < sizing.tuning_current(order) < 20e-9
+
+
+def test_tuning_without_a_crossing_fails():
+    with pytest.raises(sizing.SizingError, match="nowhere"):
+        sizing.tuning_current(sweep((10, 60, 0.3), (20, 31, 0.3)))
+    with pytest.raises(sizing.SizingError):
+        sizing.tuning_current([])
+
+
+def test_sink_limit_interpolates_where_the_pin_falls_to_its_compliance():
+    points = sweep((50, 18, 0.12), (100, 9, 0.08))
+    assert sizing.sink_limit(points) == pytest.approx(75e-9)
+
+
+def test_sink_limit_takes_the_first_fall_in_either_order():
+    points = sweep((50, 18, 0.12), (100, 9, 0.08), (150, 6, 0.11), (200, 5, 0.04))
+    for order in (points, points[::-1]):
+        assert sizing.sink_limit(order) == pytest.approx(75e-9)
+
+
+def test_sink_limit_at_both_ends_of_the_sweep():
+    assert sizing.sink_limit(sweep((50, 18, 0.12), (100, 9, 0.11))) is None
+    assert sizing.sink_limit(sweep((50, 18, 0.09), (100, 9, 0.08))) == 0.0
+    with pytest.raises(sizing.SizingError):
+        sizing.sink_limit([])
+
+
+@pytest.mark.parametrize("current, limit, resistance, failures", [
+    (80.1e-9, 80e-9, 30e6, 1),
+    (79.9e-9, 80e-9, 30e6, 0),
+    (79.9e-9, None, 30e6, 0),
+    (30e-9, 80e-9, 30.7e6, 1),
+    (30e-9, 80e-9, 29.3e6, 1),
+    (30e-9, 80e-9, 30.5e6, 0),
+])
+def test_tuned_current_against_the_pin_and_the_target(current, limit, resistance, failures):
+    assert len(sizing.tuning_errors("slow-cold", current, limit, resistance)) == failures
+
+
+@pytest.mark.parametrize("measured, failures", [(31.4e6, 0), (31.6e6, 1), (28.6e6, 0), (28.4e6, 1)])
+def test_second_figure_of_the_reset_against_gds(measured, failures):
+    assert len(sizing.check_errors("tt", 30e6, measured)) == failures
+
+
+def write_sweep(path, header, *rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+    return path
+
+
+def test_reset_alone_from_a_drain_step(tmp_path):
+    # 2 mV across 66.7 pA is 30 MOhm; the current leaves the drain source as the drain rises
+    path = write_sweep(tmp_path / "check.txt", ("v-sweep", "i(vdrain)"),
+                       ("0.743", "7.80e-11"), ("0.744", "4.45e-11"), ("0.745", "1.133333e-11"))
+    assert sizing.check_resistance(path) == pytest.approx(30e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("rows, word", [
+    ((("0.743", "7.8e-11"), ("0.744", "4.4e-1l"), ("0.745", "1.1e-11")), "not a number"),
+    ((("0.743", "7.8e-11"), ("0.745", "1.1e-11")), "2 points"),
+    ((("0.743", "7.8e-11"), ("0.744", "nan"), ("0.745", "1.1e-11")), "finite"),
+    ((("0.743", "1.1e-11"), ("0.744", "4.4e-11"), ("0.745", "7.8e-11")), "conducts"),
+])
+def test_garbled_drain_step_fails(tmp_path, rows, word):
+    path = write_sweep(tmp_path / "check.txt", ("v-sweep", "i(vdrain)"), *rows)
+    with pytest.raises(sizing.SizingError, match=word):
+        sizing.check_resistance(path)
+
+
+def test_missing_or_misnamed_sweep_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="wrote no"):
+        sizing.check_resistance(tmp_path / "check.txt")
+    path = write_sweep(tmp_path / "other.txt", ("v-sweep", "i(vsource)"), ("0.743", "7.8e-11"))
+    with pytest.raises(sizing.SizingError, match="header"):
+        sizing.check_resistance(path)
+
+
+def test_sweep_with_a_dead_reset_fails():
+    columns = {"i-sweep": [2e-9, 4e-9], "gds": [2e-9, 0.0], "v(irst)": [0.5, 0.49]}
+    with pytest.raises(sizing.SizingError, match="gds reads 0"):
+        sizing.sweep_points(columns)
