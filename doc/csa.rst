@@ -457,36 +457,152 @@ The model of equations (2.33) to (2.36) covers M_in, the sink and the reset, and
 Crossings
 ~~~~~~~~~
 
-Outside CI, ``signoff sim signoff/csa-sg13g2.toml startup --samples 0`` ran on the extracted block of commit b0254a4 at the two crossings at the low supply, with ``--corner ss --at temp=-40 --at vdd=1.08`` and ``--corner ff --at temp=85 --at vdd=1.08``, every ramp from rest. OUT's error in mV:
+Every bench ran outside CI at the four crossings that the specification's ranges allow, on the extracted block of commit 1d3d4b2, with ``make crossings``. It runs ``signoff sim signoff/crossings/csa-sg13g2.toml loop loop_leak charge charge_leak startup noise supply --corner CORNER --samples 0`` for each crossing. ``signoff sim`` cannot set the passives' corner by ``--at``, so the crossings are corners of ``signoff/crossings/csa-sg13g2.toml``, which includes the sign-off's configuration whole and adds them:
 
 .. list-table::
    :header-rows: 1
 
-   * - crossing
-     - 1 µs
-     - 10 µs
-     - 20 µs
-     - 50 µs
-     - 100 µs
-     - with 10 nA, after 1 µs and 100 µs
-   * - slow-cold
-     - 1.44
-     - 0.45
-     - 0.51
-     - 3.97
+   * - corner
+     - devices
+     - temperature
+     - VDD
+     - res, cap
+   * - slow_cold
+     - ss
+     - −40 °C
+     - 1.08 V
+     - wcs
+   * - fast_hot
+     - ff
+     - 85 °C
+     - 1.08 V
+     - bcs
+   * - ss_bcs
+     - ss
+     - 27 °C
+     - 1.2 V
+     - bcs
+   * - ff_wcs
+     - ff
+     - 27 °C
+     - 1.2 V
+     - wcs
+
+The figures, with the row that holds each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - loop gain (dB)
+     - ≥ 66
+     - 83.4
+     - 81.3
+     - 83.9
+     - 84.1
+   * - loop gain with 10 nA (dB)
+     - ≥ 66
+     - 83.4
+     - 81.7
+     - 83.9
+     - 84.8
+   * - phase margin (°)
+     - ≥ 50
+     - 85.2
+     - 86.4
+     - 86.0
+     - 86.3
+   * - phase margin with 10 nA (°)
+     - ≥ 50
+     - 85.1
+     - 86.3
+     - 86.0
+     - 86.3
+   * - charge gain error (%)
+     - ±3
+     - −0.80
+     - −1.06
+     - −0.82
+     - −0.90
+   * - charge gain error with 10 nA (%)
+     - ±3
+     - −0.76
+     - none
+     - −0.78
+     - −0.75
+   * - rise time (ns)
+     - ≤ 40
+     - 13.2
+     - 21.2
+     - 17.6
+     - 17.1
+   * - rise time with 10 nA (ns)
+     - ≤ 40
+     - 13.3
+     - none
+     - 17.6
+     - 17.1
+   * - undershoot with 10 nA (%)
+     - ≤ 5
+     - 4.69
+     - none
+     - 3.65
+     - 3.55
+   * - servo time constant over τ_F
+     - ≥ 20
+     - 48.3
+     - 6.09
+     - 46.5
+     - 23.8
+   * - start-up, worst of five ramps (mV)
+     - ≤ 20
      - 5.44
-     - 0.47, 0.47 (τ_s 1059 µs)
-   * - fast-hot
-     - 1.56
-     - 1.63
-     - 1.28
-     - 3.23
      - 10.11
-     - 0.02, 0.02 (τ_s 296 µs)
+     - 8.65
+     - 5.85
+   * - start-up with 10 nA settled
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ENC (e⁻)
+     - ≤ 900
+     - 331
+     - 442
+     - 384
+     - 401
+   * - ENC with 10 nA (e⁻)
+     - ≤ 900
+     - 367
+     - 465
+     - 415
+     - 430
+   * - supply current (µA)
+     - ≤ 350
+     - 277
+     - 254
+     - 281
+     - 241
+   * - C_F against drawn (%)
+     - ±13
+     - 11.8
+     - −7.8
+     - −7.7
+     - 11.8
 
-The worst error is 10.11 mV at fast-hot after a 100 µs ramp, half the 20 mV bound, where the charged start of commit d9297dc read 4.02 mV. At slow-cold the pass with 10 nA now runs. Its AC run had failed in gmin and source stepping when it started from the deck's few nodesets, and it converges from the sweep's last point. The slow-cold case of R15 (438 mV after a 20 µs ramp on the extracted block) stays mended from rest, at 0.51 mV.
+The block works at three of the four crossings, and every row holds there. The row ``cf_drawn`` (±3 % at tt) is read at the crossings too and misses by the kit's cap corner, as it does at ss and ff, where ``cf_drawn_spread`` holds instead.
 
-The loop ran at the same crossings before the change of the filter, after MIN went to 20 fingers. At fast-hot it read 79.8 dB and 85.4° on the schematic and 80.6 dB, 84.9° and 16.3 MHz on the extracted block, and 79.4 dB with 10 nA on both. It is not run again here.
+At fast-hot the leakage servo loses its balance, as the fourth review found on the schematic (R22). With 10 nA the reset device carries 26.3 mV (IN 0.711 V, OUT 0.684 V), the servo's time constant is 6.09 τ_F, and OUT still falls at the end of the 600 µs transient, so the bench gives no charge gain, rise time or undershoot with leakage. The block without leakage and the other benches hold. The case stands on ``signoff/pending`` as ``misses:csa-crossing-fast-hot-servo`` until the servo runs above the process's leakage floor there (R22). At ff with wcs passives the servo's ratio is 23.8, the thinnest of the other three.
+
+Two benches needed mending before they ran at every crossing. The noise bench found no operating point with 10 nA at slow-cold from a direct op, and now sweeps the leakage from 0 nA in ten steps, as ``charge_leak`` and ``startup`` already did. The loop bench's split netlist found none with the default sparse solver, neither directly nor by a sweep, which stopped at 3 nA, while the whole block swept through. KLU finds it there but finds none at ss_bcs, so the Tian deck runs again with ``.option klu`` only where the sparse solver fails (``tests/cases/test_loop.py``). At slow-cold that rerun gives 83.44 dB with 10 nA. The figures of tt, ss and ff run with the sparse solver as before.
+
+The start-up rows hold at every crossing, from rest. The worst is 10.11 mV at fast-hot after a 100 µs ramp, as at commit b0254a4.
 
 Rules for the design
 --------------------
