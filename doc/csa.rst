@@ -604,6 +604,33 @@ Two benches needed mending before they ran at every crossing. The noise bench fo
 
 The start-up rows hold at every crossing, from rest. The worst is 10.11 mV at fast-hot after a 100 µs ramp, as at commit b0254a4.
 
+Low-voltage yield over 500 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mc-full`` at commit 4aec853 ran 500 mismatch samples of the benches ``loop`` and ``charge`` on the extracted block at 1.08 V at tt and at ss, one ngspice run a sample (``signoff sim signoff/csa-sg13g2.toml loop charge --samples 500 --at vdd=1.08 -j 4 --corner CORNER --out build/mc-full/CORNER`` for each corner). The yield counts the samples that meet the row's limit, out of all 1000. The worst sample is the one with the least margin to its limit, and its seed is the one in the deck of its own run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - yield
+     - worst sample
+   * - ``lv_open_loop_gain``
+     - at least 66 dB
+     - 1000 of 1000 (500 at tt, 500 at ss)
+     - 81.03 dB (ss, sample 195, seed 195)
+   * - ``lv_charge_gain``
+     - ±3 %
+     - 1000 of 1000 (500 at tt, 500 at ss)
+     - −0.9395 % (tt, sample 120, seed 120)
+   * - ``lv_phase_margin``
+     - at least 50°
+     - 1000 of 1000 (500 at tt, 500 at ss)
+     - 84.66° (ss, sample 250, seed 250)
+
+The spread is small against every limit. Over the 500 samples at tt and at ss the loop gain has a standard deviation of 0.145 dB and 0.061 dB, the charge gain error 0.033 % and 0.019 %, and the phase margin 0.056° and 0.054°. The 500 samples reach 0.3 dB below the worst of the sign-off's 40 at tt (82.25 dB) and 0.13 dB below it at ss (81.16 dB).
+
 Rules for the design
 --------------------
 

@@ -12,9 +12,11 @@ Today the library holds the SG13G2 kit record and the primitives `Mos`, `GuardRi
 | `make test` | the same, plus pytest, `make check-layout` and `make pcell-lvs`; `.ci/run` calls it |
 | `make check-layout` | runs the guard-ring, dummy and centroid checks on the GDS just built and its `build/sg13g2/manifest.json` |
 | `make pcell-lvs` | compares every device size of the committed schematics with the kit's SG13_dev PCell in the kit's KLayout LVS deck |
-| `make sizing` | runs the CSA's operating point at every corner, low supply and crossing, and writes `doc/csa_sizing.rst`. It runs outside CI, because two of its limits are still missed. |
+| `make sizing` | runs the CSA's operating point at every corner, low supply and crossing, and writes `doc/csa_sizing.rst`. It also tunes IRST at each condition to set R_F to 30 MΩ. It runs outside CI, because two devices of the PMOS load miss their margin at the crossings. |
 | `make nodesets` | writes `benches/sg13g2/csa_nodesets.spice`, the first guesses of every CSA bench's operating point, from the schematic at tt; after a change of the block, outside CI |
 | `make gmid` | builds the gm/ID tables of both low-voltage devices under `build/gmid` |
+| `make crossings` | runs every CSA bench at the four crossings of `signoff/crossings/csa-sg13g2.toml` (slow-cold and fast-hot at 1.08 V, slow devices with fast passives and the reverse) on the extracted block, and lists the rows missed there; outside CI, about 6 minutes on three cores |
+| `make mc-full` | runs 500 mismatch samples of the CSA's `loop` and `charge` benches at 1.08 V at tt and at ss on the extracted block, and prints the yield and the worst sample of every low-voltage row. The report is kept in `build/mc-full/report.txt`, with its table for `doc/csa.rst` in `report.rst`. It runs outside CI, about 25 minutes on four cores (`MC_FULL_CORES`). |
 | `make commit-views` | copies the SPICE and LEF just built over the committed ones in `cells/` and `lef/`, after a generator change |
 
 Both commands need the machine's EDA tools (KLayout, Magic, netgen, ngspice), the process kits under `$PDK_ROOT`, `$PYTHON_EXE` or a Python with the klayout module for the kit's LVS deck, and `signoff`.
