@@ -359,7 +359,7 @@ On the block redrawn from the primitives (the sign-off run of commit 12b161e, ex
 Start-up
 ~~~~~~~~
 
-The ``startup`` bench ramps the supply in 1, 10, 20, 50 and 100 µs in one ngspice run and reads OUT 50 µs after each ramp's end against its operating point. The row ``startup`` of the specification takes the 1 µs ramp, and our row ``startup_ramps`` the worst of the five. With 10 nA into IN, OUT must come within 20 mV of its operating point ten servo time constants after the 1 µs and the 100 µs ramps (``startup_leak``). It cannot within 50 µs of a ramp, because C_s starts discharged and only the leakage, through SX, charges its 8 pF to S's level of about 0.27 V, which takes at least 2.2 pC/10 nA = 0.22 ms. The architecture holds the start-up with leakage to ten servo time constants for that reason. The operating point with leakage is the last point of a DC sweep of the leakage from 0 nA to 10 nA. The ramps take Gear integration, because with the trapezoidal rule the extracted block stopped on a timestep too small at IBIAS's compliance knee after a 1 µs ramp at slow-cold.
+The ``startup`` bench ramps the supply in 10 ns, 100 ns, 1 µs, 10 µs, 20 µs, 50 µs and 100 µs in one ngspice run and reads OUT 50 µs after each ramp's end against its operating point. The row ``startup`` of the specification takes the 1 µs ramp, and our row ``startup_ramps`` the worst of the seven. With 10 nA into IN, OUT must come within 20 mV of its operating point ten servo time constants after the 1 µs and the 100 µs ramps (``startup_leak``). It cannot within 50 µs of a ramp, because C_s starts discharged and only the leakage, through SX, charges its 8 pF to S's level of about 0.27 V, which takes at least 2.2 pC/10 nA = 0.22 ms. The architecture holds the start-up with leakage to ten servo time constants for that reason. The operating point with leakage is the last point of a DC sweep of the leakage from 0 nA to 10 nA. The ramps take Gear integration, because with the trapezoidal rule the extracted block stopped on a timestep too small at IBIAS's compliance knee after a 1 µs ramp at slow-cold.
 
 Every ramp starts from rest. ngspice starts a transient with ``uic`` from the nodesets, so the bench sets ``ns_rest`` to 1 before its ramps, which puts every net of the first guesses at 0 V (``benches/sg13g2/csa_nodesets.spice``). Up to commit b0254a4 the deck's own nodesets started S at 0.3 V and BN and BNF at 0.33 V in every ramp, so the filter that the power-on bypass must bridge started charged, and so did C_s. The tables below are from rest. OUT's error in mV in ``.ci/run`` at commit b0254a4, on the extracted block:
 
@@ -395,9 +395,52 @@ Every ramp starts from rest. ngspice starts a transient with ``uic`` from the no
      - 2.38
      - 0.19, 0.19 (τ_s 363 µs)
 
-From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
+From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 2e8af1c reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, which a supply dip gives, and the recovery bench below holds it. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
 
 The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold on the schematic (R15). On a copy of the block with that bypass and the 12 MΩ filter, the error after a 20 µs ramp at slow-cold is 521 mV, against 0.09 mV for the block (``tests/cases/test_bypass.py``).
+
+Recovery
+~~~~~~~~
+
+The ``recovery`` bench (``benches/sg13g2/recovery.sp``) runs at tt, ss and ff in one ngspice run each. From the operating point without leakage it fires 1 pC into IN and reads OUT against its rest 3 ms later, then a 10 fC pulse against the same pulse at rest. It dips VDD to 0.6 V for 10 µs and reads OUT 1 ms after the dip. From the operating points with and without 10 nA it steps the leakage down and up and reads OUT against its new rest ten servo time constants later, the servo's time constant taken from the AC run at 10 nA as in ``charge_leak``. Every transient takes Gear integration, because with the trapezoidal rule the 1 pC transient stopped on a timestep too small at S.
+
+Five rows of our configuration hold the figures (fourth review, R23 and R24). On the extracted block of commit 2e8af1c (``signoff sim signoff/csa-sg13g2.toml recovery --corner CORNER --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+   * - ``recovery_overload``, OUT 3 ms after 1 pC
+     - ≤ 2 mV
+     - 19.6 mV
+     - 18.0 mV
+     - 12.8 mV
+   * - ``recovery_overload_gain``, 10 fC 3 ms after 1 pC
+     - ±3 %
+     - −0.94 %
+     - −0.46 %
+     - −1.37 %
+   * - ``recovery_leak_up``, 0 to 10 nA
+     - ≤ 2 mV
+     - 0.33 mV
+     - 0.40 mV
+     - 0.19 mV
+   * - ``recovery_leak_down``, 10 nA to 0
+     - ≤ 2 mV
+     - 37.0 mV
+     - 55.3 mV
+     - 16.5 mV
+   * - ``recovery_dip``, 1 ms after the dip
+     - ≤ 2 mV
+     - 9.1 mV
+     - 3.0 mV
+     - 28.8 mV
+
+The ten servo time constants are 7.8 ms at tt, 10.9 ms at ss and 3.6 ms at ff. After the overload OUT sits above its rest, because SX has charged C_s while OUT was at its rail, and the sink then draws more than the leakage. After the leakage is removed S falls only at the tail's 0.1 nA into C_s. A leakage step up settles, because SX charges C_s at once. Three rows miss at every corner and stand on ``signoff/pending`` with these figures, with the two rows of the fast-hot crossing.
 
 Noise by device
 ~~~~~~~~~~~~~~~
@@ -598,7 +641,7 @@ The figures, with the row that holds each:
 
 The block works at three of the four crossings, and every row holds there. The row ``cf_drawn`` (±3 % at tt) is read at the crossings too and misses by the kit's cap corner, as it does at ss and ff, where ``cf_drawn_spread`` holds instead.
 
-At fast-hot the leakage servo loses its balance, as the fourth review found on the schematic (R22). With 10 nA the reset device carries 26.3 mV (IN 0.711 V, OUT 0.684 V), the servo's time constant is 6.09 τ_F, and OUT still falls at the end of the 600 µs transient, so the bench gives no charge gain, rise time or undershoot with leakage. The block without leakage and the other benches hold. The case stands on ``signoff/pending`` as ``misses:csa-crossing-fast-hot-servo`` until the servo runs above the process's leakage floor there (R22). At ff with wcs passives the servo's ratio is 23.8, the thinnest of the other three.
+At fast-hot the leakage servo loses its balance, as the fourth review found on the schematic (R22). With 10 nA the reset device carries 26.3 mV (IN 0.711 V, OUT 0.684 V), the servo's time constant is 6.09 τ_F, and OUT still falls at the end of the 600 µs transient, so the bench gives no charge gain, rise time or undershoot with leakage. The block without leakage and the other benches hold. The case is now held by two rows of our configuration at ff, 85 °C and 1.08 V, ``servo_time_constant_fast_hot`` and ``undershoot_leak_fast_hot``, which stand on ``signoff/pending`` until the servo runs above the process's leakage floor there (R22). At ff with wcs passives the servo's ratio is 23.8, the thinnest of the other three.
 
 Two benches needed mending before they ran at every crossing. The noise bench found no operating point with 10 nA at slow-cold from a direct op, and now sweeps the leakage from 0 nA in ten steps, as ``charge_leak`` and ``startup`` already did. The loop bench's split netlist found none with the default sparse solver, neither directly nor by a sweep, which stopped at 3 nA, while the whole block swept through. KLU finds it there but finds none at ss_bcs, so the Tian deck runs again with ``.option klu`` only where the sparse solver fails (``tests/cases/test_loop.py``). At slow-cold that rerun gives 83.44 dB with 10 nA. The figures of tt, ss and ff run with the sparse solver as before.
 

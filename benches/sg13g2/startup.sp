@@ -1,4 +1,4 @@
-* startup bench, OUT against its operating point 50 us after supply ramps of 1 us to 100 us; a second pass
+* startup bench, OUT against its operating point 50 us after supply ramps of 10 ns to 100 us; a second pass
 * in the same run with 10 nA into IN, where OUT must settle within 10 servo time constants after the 1 us and 100 us ramps
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 .csparam vdd_set = {vdd}
@@ -51,17 +51,21 @@ reset
 * too small at IBIAS's compliance knee 3 us after a 1 us ramp at slow-cold.
 option method=gear maxord=2 trtol=1
 set worstv = 0
-foreach ramp 1 10 20 50 100
-  let ramp_s = $ramp*1e-6
+* The ramps are named by their length in ns. The transient runs 1 us past the reading, because t_read is
+* printed with four digits and a 10 ns ramp's 50.01 us would otherwise fall just past its last point.
+foreach ramp 10 100 1000 10000 20000 50000 100000
+  let ramp_s = $ramp*1e-9
   set ramp_sv = "$&ramp_s"
   alter @vdd[pwl] = [ 0 0 $ramp_sv $vddv ]
-  let t_read = ($ramp + 50)*1e-6
+  let t_read = ramp_s + 50e-6
   set t_readv = "$&t_read"
-  tran 10n $t_readv 0 100n uic
+  let t_stop = t_read + 1e-6
+  set t_stopv = "$&t_stop"
+  tran 10n $t_stopv 0 100n uic
   meas tran vdd_end find v(vdd) at=$t_readv
   if abs(vdd_end - vdd_set) < 1m
   else
-    echo "error: VDD is off its set level at the end of the $ramp us ramp"
+    echo "error: VDD is off its set level at the end of the $ramp ns ramp"
     quit 1
   end
   meas tran out_end find v(out) at=$t_readv
@@ -73,13 +77,13 @@ foreach ramp 1 10 20 50 100
   let irst_end_pct_r$ramp = 100*min(max(irst_end/0.1, 0), 1)
   print miss_mv_r$ramp ibias_end_pct_r$ramp irst_end_pct_r$ramp
   if ibias_end_pct_r$ramp < 99 or irst_end_pct_r$ramp < 99
-    echo "error: a bias sink delivers under 99 % of its current at the end of the $ramp us ramp"
+    echo "error: a bias sink delivers under 99 % of its current at the end of the $ramp ns ramp"
     quit 1
   end
   if miss_mv > $worstv
     set worstv = "$&miss_mv"
   end
-  if $ramp = 1
+  if $ramp = 1000
     set miss1v = "$&miss_mv"
   end
 end
@@ -152,7 +156,7 @@ foreach ramp 1 100
   meas tran vdd_end_leak find v(vdd) at=$t_readv
   if abs(vdd_end_leak - vdd_set) < 1m
   else
-    echo "error: VDD is off its set level at the end of the $ramp us ramp"
+    echo "error: VDD is off its set level at the end of the $ramp ns ramp"
     quit 1
   end
   meas tran out_end_leak find v(out) at=$t_readv
