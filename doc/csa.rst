@@ -395,7 +395,7 @@ Every ramp starts from rest. ngspice starts a transient with ``uic`` from the no
      - 2.38
      - 0.19, 0.19 (τ_s 363 µs)
 
-From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 2e8af1c reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, which a supply dip gives, and the recovery bench below holds it. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
+From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 598a9a2 reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, which a supply dip gives, and the recovery bench below holds it. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
 
 The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold on the schematic (R15). On a copy of the block with that bypass and the 12 MΩ filter, the error after a 20 µs ramp at slow-cold is 521 mV, against 0.09 mV for the block (``tests/cases/test_bypass.py``).
 
@@ -404,7 +404,7 @@ Recovery
 
 The ``recovery`` bench (``benches/sg13g2/recovery.sp``) runs at tt, ss and ff in one ngspice run each. From the operating point without leakage it fires 1 pC into IN and reads OUT against its rest 3 ms later, then a 10 fC pulse against the same pulse at rest. It dips VDD to 0.6 V for 10 µs and reads OUT 1 ms after the dip. From the operating points with and without 10 nA it steps the leakage down and up and reads OUT against its new rest ten servo time constants later, the servo's time constant taken from the AC run at 10 nA as in ``charge_leak``. Every transient takes Gear integration, because with the trapezoidal rule the 1 pC transient stopped on a timestep too small at S.
 
-Five rows of our configuration hold the figures (fourth review, R23 and R24). On the extracted block of commit 2e8af1c (``signoff sim signoff/csa-sg13g2.toml recovery --corner CORNER --samples 0``):
+Five rows of our configuration hold the figures (fourth review, R23 and R24). On the extracted block of commit 598a9a2 (``signoff sim signoff/csa-sg13g2.toml recovery --corner CORNER --samples 0``):
 
 .. list-table::
    :header-rows: 1
