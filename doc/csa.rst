@@ -402,7 +402,7 @@ The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold
 Recovery
 ~~~~~~~~
 
-The ``recovery`` bench (``benches/sg13g2/recovery.sp``) runs at tt, ss and ff in one ngspice run each. From the operating point without leakage it fires 1 pC into IN and reads OUT against its rest 3 ms later, then a 10 fC pulse against the same pulse at rest. It dips VDD to 0.6 V for 10 µs and reads OUT 1 ms after the dip. From the operating points with and without 10 nA it steps the leakage down and up and reads OUT against its new rest ten servo time constants later, the servo's time constant taken from the AC run at 10 nA as in ``charge_leak``. Every transient takes Gear integration, because with the trapezoidal rule the 1 pC transient stopped on a timestep too small at S.
+The ``recovery`` bench (``benches/sg13g2/recovery.sp``) runs at tt, ss and ff in one ngspice run each. From the operating point without leakage it fires 1 pC into IN and reads OUT against its rest 3 ms later, then a 10 fC pulse against the same pulse at rest. It dips VDD to 0.6 V for 10 µs and reads OUT 1 ms after the dip. From the operating points with and without 10 nA it steps the leakage down and up and reads OUT against its new rest ten servo time constants later, the servo's time constant taken from the AC run at 10 nA as in ``charge_leak``. Every transient takes Gear integration, because with the trapezoidal rule the 1 pC transient stopped on a timestep too small at S. ``tests/cases/test_recovery_bench.py`` runs the deck on linear models of the block whose figures are known in closed form: the servo's time constant, the 10 fC step, OUT 3 ms after 1 pC, the leakage steps with a servo that falls slowly, and a dip that OUT follows through a lag.
 
 Five rows of our configuration hold the figures (fourth review, R23 and R24). On the extracted block of commit 598a9a2 (``signoff sim signoff/csa-sg13g2.toml recovery --corner CORNER --samples 0``):
 
@@ -416,14 +416,14 @@ Five rows of our configuration hold the figures (fourth review, R23 and R24). On
      - ff
    * - ``recovery_overload``, OUT 3 ms after 1 pC
      - ≤ 2 mV
-     - 19.6 mV
-     - 18.0 mV
-     - 12.8 mV
+     - 23.7 mV
+     - 21.7 mV
+     - 15.1 mV
    * - ``recovery_overload_gain``, 10 fC 3 ms after 1 pC
      - ±3 %
-     - −0.94 %
-     - −0.46 %
-     - −1.37 %
+     - −1.19 %
+     - −0.57 %
+     - −1.64 %
    * - ``recovery_leak_up``, 0 to 10 nA
      - ≤ 2 mV
      - 0.33 mV
@@ -436,7 +436,7 @@ Five rows of our configuration hold the figures (fourth review, R23 and R24). On
      - 16.5 mV
    * - ``recovery_dip``, 1 ms after the dip
      - ≤ 2 mV
-     - 9.1 mV
+     - 9.2 mV
      - 3.0 mV
      - 28.8 mV
 

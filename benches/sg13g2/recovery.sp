@@ -11,7 +11,7 @@ Cdet in 0 5p
 Cl out 0 1p
 Bibias ibias 0 I = 10u*min(max(v(ibias)/0.1, 0), 1)
 Birst irst 0 I = {irst_nominal}*min(max(v(irst)/0.1, 0), 1)
-Iq 0 in pwl(0 0 50n 0 50.1n 0 50.9n 0 51n 0 3.0001m 0 3.0001001m 0 3.0001009m 0 3.000101m 0)
+Iq 0 in pwl(0 0 50n 0 50.1n 0 51n 0 51.1n 0 3.0001m 0 3.0001001m 0 3.000101m 0 3.0001011m 0)
 Ileak 0 in dc 0 ac 0 pwl(0 0 50n 0 51n 0)
 
 * Edges every 5 ns in the two windows where a 10 fC step is read, so the steps there stay short
@@ -50,7 +50,7 @@ option method=gear maxord=2 trtol=1
 
 * 10 fC AT REST
 * The step is OUT 10 ns before the pulse less OUT 300 ns after it, read the same way after the overload.
-alter @iq[pwl] = [ 0 0 50n 0 50.1n 10u 50.9n 10u 51n 0 3.0001m 0 3.0001001m 0 3.0001009m 0 3.000101m 0 ]
+alter @iq[pwl] = [ 0 0 50n 0 50.1n 10u 51n 10u 51.1n 0 3.0001m 0 3.0001001m 0 3.000101m 0 3.0001011m 0 ]
 tran 1n 400n 0 2u
 meas tran rest_base find v(out) at=40n
 meas tran rest_low find v(out) at=350n
@@ -59,7 +59,7 @@ print rest_step_mv
 set rest_stepv = "$&rest_step_mv"
 
 * 1 pC, THEN 10 fC 3 ms LATER
-alter @iq[pwl] = [ 0 0 50n 0 50.1n 1m 50.9n 1m 51n 0 3.0001m 0 3.0001001m 10u 3.0001009m 10u 3.000101m 0 ]
+alter @iq[pwl] = [ 0 0 50n 0 50.1n 1m 51n 1m 51.1n 0 3.0001m 0 3.0001001m 10u 3.000101m 10u 3.0001011m 0 ]
 tran 1n 3.0005m 0 2u
 meas tran overload_out find v(out) at=3.00005m
 meas tran overload_base find v(out) at=3.00009m
@@ -69,7 +69,7 @@ let recovery_overload_mv = abs(overload_mv)
 let overload_step_mv = (overload_base - overload_low)*1e3
 let recovery_overload_gain_pct = 100*(overload_step_mv/$rest_stepv - 1)
 print overload_mv recovery_overload_mv overload_step_mv recovery_overload_gain_pct
-alter @iq[pwl] = [ 0 0 50n 0 50.1n 0 50.9n 0 51n 0 3.0001m 0 3.0001001m 0 3.0001009m 0 3.000101m 0 ]
+alter @iq[pwl] = [ 0 0 50n 0 50.1n 0 51n 0 51.1n 0 3.0001m 0 3.0001001m 0 3.000101m 0 3.0001011m 0 ]
 
 * SUPPLY DIP
 * VDD falls to 0.6 V in 100 ns, stays 10 us and comes back in 100 ns; OUT is read 1 ms after.
