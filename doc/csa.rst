@@ -404,7 +404,7 @@ Recovery
 
 The ``recovery`` bench (``benches/sg13g2/recovery.sp``) runs at tt, ss and ff in one ngspice run each. From the operating point without leakage it fires 1 pC into IN and reads OUT against its rest 3 ms later, then a 10 fC pulse against the same pulse at rest. It dips VDD to 0.6 V for 10 µs and reads OUT 1 ms after the dip. From the operating points with and without 10 nA it steps the leakage down and up and reads OUT against its new rest ten servo time constants later, the servo's time constant taken from the AC run at 10 nA as in ``charge_leak``. Every transient takes Gear integration, because with the trapezoidal rule the 1 pC transient stopped on a timestep too small at S. ``tests/cases/test_recovery_bench.py`` runs the deck on linear models of the block whose figures are known in closed form: the servo's time constant, the 10 fC step, OUT 3 ms after 1 pC, the leakage steps with a servo that falls slowly, and a dip that OUT follows through a lag.
 
-Five rows of our configuration hold the figures (fourth review, R23 and R24). On the extracted block of commit 598a9a2 (``signoff sim signoff/csa-sg13g2.toml recovery --corner CORNER --samples 0``):
+Five rows of our configuration hold the figures (fourth review, R23 and R24). On the extracted block of commit d5cd3d2 (``signoff sim signoff/csa-sg13g2.toml recovery --corner CORNER --samples 0``):
 
 .. list-table::
    :header-rows: 1
