@@ -235,3 +235,52 @@ def test_sweep_with_a_dead_reset_fails():
     columns = {"i-sweep": [2e-9, 4e-9], "gds": [2e-9, 0.0], "v(irst)": [0.5, 0.49]}
     with pytest.raises(sizing.SizingError, match="gds reads 0"):
         sizing.sweep_points(columns)
+
+
+# LEAKAGE FLOOR OF THE SERVO
+def test_servo_floor_just_under_ten_fails_and_just_over_passes():
+    assert sizing.floor_errors("fast-hot", {"SLA": 9.99}) == [
+        "fast-hot: SLA carries 10.0 times the off-state current of its own stack, under 10"]
+    assert sizing.floor_errors("fast-hot", {"SLA": 10.01}) == []
+
+
+def test_every_servo_stack_under_the_floor_is_named_in_both_orders():
+    for ratios in ({"SK": 3.0, "SLA": 40.0}, {"SLA": 40.0, "SK": 3.0}):
+        errors = sizing.floor_errors("ss", ratios)
+        assert len(errors) == 1 and "SK carries 3.0" in errors[0]
+
+
+def test_servo_stacks_join_the_series_members_from_the_drain_down():
+    stacks = sizing.servo_stacks(csa_sg13g2())
+    assert [device.role for device in stacks["SLA"]] == ["SLA1", "SLA2", "SLA3", "SLA4"]
+    assert [device.role for device in stacks["SK"]] == ["SK"]
+    assert "SINK" not in stacks and "SRCP" not in stacks
+
+
+def test_floor_ratio_is_the_stack_current_over_its_off_current():
+    block = csa_sg13g2()
+    points = {device.role: {"id": 1e-9} for device in block.devices}
+    off = {f"i(vd_{name.lower()})": -1e-11 for name in sizing.servo_stacks(block)}
+    ratios = sizing.floor_ratios(block, points, off)
+    assert ratios["SLB"] == pytest.approx(100)
+
+
+def test_floor_ratio_without_an_off_current_fails():
+    block = csa_sg13g2()
+    points = {device.role: {"id": 1e-9} for device in block.devices}
+    off = {f"i(vd_{name.lower()})": 1e-11 for name in sizing.servo_stacks(block)}
+    del off["i(vd_sk)"]
+    with pytest.raises(sizing.SizingError, match="lacks i\\(vd_sk\\)"):
+        sizing.floor_ratios(block, points, off)
+    off["i(vd_sk)"] = 0.0
+    with pytest.raises(sizing.SizingError, match="off-state current of SK"):
+        sizing.floor_ratios(block, points, off)
+
+
+def test_off_deck_holds_each_gate_on_its_own_source():
+    block = csa_sg13g2()
+    values = {sizing.node_key(net): 0.3 for net in sizing.servo_nets(block)}
+    text = sizing.off_deck(sizing.CONDITIONS[5], block, values)
+    sink = [line for line in text.splitlines() if line.startswith("XOFFSK")]
+    assert sink and all(line.split()[2] == "s_sk" for line in sink)
+    assert "Vs_sk s_sk 0 0" in text

@@ -37,6 +37,8 @@ TRIODE = {"RST", "SU", "UA", "UW", "UN", "UL", "UO", "UK"}
 TRIODE |= {f"SL{side}{k}" for side in "AB" for k in range(1, 5)} | {"TD", "SX"}
 SERVO_SATURATED = ("ST", "SA", "SB", "SK")
 LOAD = ("SRCP", "CASP")        # the PMOS cascode load between VDD and OUT
+SERVO_PREFIXES = ("TN", "TD", "ST", "SA", "SB", "SL", "SC", "SK", "SX")   # roles of the leakage servo
+FLOOR_RATIO = 10               # least current of a servo device over the off-state current of its own stack
 
 
 @dataclass(frozen=True)
@@ -238,6 +240,7 @@ def deck(block_netlist, condition, holding_in, irst=None):
 op
 print v(in) v(out) v(irst) i(vdd) {'i(vhold)' if holding_in else ''}
 {chr(10).join(prints)}
+{chr(10).join(f"print {node_key(net)}" for net in servo_nets(csa))}
 .endc
 .end
 """
@@ -367,6 +370,72 @@ def member_keys(block, device):
     return [f"@n.xdut.x{member.lower()}.{model}" for member in block.members(device.role)]
 
 
+# LEAKAGE FLOOR OF THE SERVO
+def servo_stacks(block):
+    """Servo devices by stack, from the drain down: SLA1 to SLA4 are one stack SLA, a lone device its own."""
+    stacks = {}
+    for device in block.devices:
+        if device.role.startswith(SERVO_PREFIXES):
+            stacks.setdefault(re.sub(r"\d+$", "", device.role), []).append(device)
+    for name, members in stacks.items():
+        for upper, lower in zip(members, members[1:]):
+            if upper.source != lower.drain or upper.gate != lower.gate:
+                raise SizingError(f"{upper.role} and {lower.role} do not form one stack {name}")
+    return stacks
+
+
+def node_key(net):
+    return {"VDD": "v(vdd)", "IN": "v(in)", "OUT": "v(out)", "IRST": "v(irst)", "IBIAS": "v(ibias)"}.get(
+        net, f"v(xdut.{net.lower()})")
+
+
+def servo_nets(block):
+    nets = {net for members in servo_stacks(block).values() for net in (members[0].drain, members[-1].source)}
+    return sorted(nets - {"VSS"})
+
+
+def node_level(values, net, vdd):
+    if net == "VSS":
+        return 0.0
+    if net == "VDD":
+        return vdd
+    return reading(values, node_key(net))
+
+
+def off_deck(condition, block, values):
+    """Each servo stack alone, its gate on its own source, at the drain and source levels of the op."""
+    lines = [f"* servo stacks off, {condition.label}", models_text(condition), f".temp {condition.temp}",
+             f"Vdd vdd 0 {condition.vdd}"]
+    prints = []
+    for name, members in servo_stacks(block).items():
+        key = name.lower()
+        drain = node_level(values, members[0].drain, condition.vdd)
+        source = node_level(values, members[-1].source, condition.vdd)
+        body = "vdd" if members[0].well == "VDD" else "0"
+        lines += [f"Vd_{key} d_{key} 0 {drain:.9g}", f"Vs_{key} s_{key} 0 {source:.9g}"]
+        nets = [f"d_{key}", *(f"m{k}_{key}" for k in range(1, len(members))), f"s_{key}"]
+        for k, device in enumerate(members):
+            lines += device.mos.device_lines(f"OFF{device.role}", nets[k], f"s_{key}", nets[k + 1], body)
+        prints.append(f"print i(vd_{key})")
+    return "\n".join(lines + [".control", "op", *prints, ".endc", ".end", ""])
+
+
+def floor_ratios(block, points, off_values):
+    """Current of each servo stack over the off-state current of the same stack at the same V_DS."""
+    ratios = {}
+    for name, members in servo_stacks(block).items():
+        off = abs(reading(off_values, f"i(vd_{name.lower()})"))
+        if not off > 0:
+            raise SizingError(f"the off-state current of {name} reads {off:g} A")
+        ratios[name] = points[members[0].role]["id"] / off
+    return ratios
+
+
+def floor_errors(condition, ratios, least=FLOOR_RATIO):
+    return [f"{condition}: {name} carries {ratio:.1f} times the off-state current of its own stack, under {least:g}"
+            for name, ratio in sorted(ratios.items()) if ratio < least]
+
+
 # REPORT
 def tune(folder, netlist, condition, models, c_f, capacitance):
     """IRST for TARGET from one sweep, then the op and the start-up current at that IRST."""
@@ -403,6 +472,8 @@ def evaluate(folder, netlist):
         values = parse(run(folder / f"{index}_op", deck(netlist, condition, False), models))
         held = parse(run(folder / f"{index}_start", deck(netlist, condition, True), models))
         points = device_points(values)
+        off_values = parse(run(folder / f"{index}_off", off_deck(condition, block, values), models))
+        ratios = floor_ratios(block, points, off_values)
         c_f = feedback_units * unit_capacitance(side, condition.passives)
         resistance = 1 / points["RST"]["gds"]
         tau = resistance * c_f
@@ -425,6 +496,7 @@ def evaluate(folder, netlist):
             errors += check_errors(condition.label, tuning.resistance, check[2])
 
         errors += margin_errors(condition.label, points)
+        errors += floor_errors(condition.label, ratios)
         errors += load_errors(condition.label, condition.vdd - values["v(in)"], points)
         width, length = reset.width_nm / 1000, reset.length_nm / 1000
         slow = condition.process == "ss"
@@ -443,7 +515,7 @@ def evaluate(folder, netlist):
             if settle > START_LIMIT:
                 errors.append(f"{condition.label} at nominal IRST: start-up takes {settle * 1e6:.1f} us, "
                               f"over {START_LIMIT * 1e6:.0f} us")
-        rows.append((condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning))
+        rows.append((condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning, ratios))
     if check is None:
         raise SizingError("no condition is labelled tt, so the reset device alone was not simulated")
     return rows, check, errors
@@ -457,14 +529,21 @@ def range_text(tuning):
     return f"over {current_text(tuning.top)}" if tuning.limit is None else current_text(tuning.limit)
 
 
+def least_ratio_text(ratios):
+    role = min(ratios, key=ratios.get)
+    return f"{ratios[role]:.1f} ({role})"
+
+
 def table_text(rows):
     lines = []
-    for condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning in rows:
+    for condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning, ratios in rows:
         lines.append(f"{condition.label} ({condition.kind}: {condition.process}, {condition.temp:g} C, "
                      f"{condition.vdd:g} V, passives {condition.passives})")
         lines.append(f"  IN {values['v(in)']:.3f} V, OUT {values['v(out)']:.3f} V, IDD {abs(values['i(vdd)']) * 1e6:.1f} uA")
         lines.append(f"  M_in: gm {points['MIN']['gm'] * 1e3:.3f} mS, V_SG {condition.vdd - values['v(in)']:.3f} V; "
                      f"from the gm/ID table {prediction['gm'] * 1e3:.3f} mS, {prediction['vgs']:.3f} V")
+        lines.append("  servo current over off-state current: " + ", ".join(
+            f"{role} {ratio:.1f}" for role, ratio in ratios.items()))
         lines.append(f"  nominal IRST: R_F {resistance / 1e6:.1f} MOhm, tau_F {tau * 1e6:.1f} us, "
                      f"start-up current {start_current * 1e6:.2f} uA, charge time plus tail {settle * 1e6:.1f} us")
         lines.append(f"  IRST {current_text(tuning.current)} for {TARGET / 1e6:.0f} MOhm (the pin sinks up to "
@@ -526,7 +605,7 @@ def report_text(rows, check, errors, command):
         "     - cascode at the swing",
         "     - start-up current, time",
     ]
-    for condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning in rows:
+    for condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning, ratios in rows:
         margins = {role: p["vds"] - p["vdsat"] for role, p in points.items() if role not in TRIODE}
         weakest = min(margins, key=margins.get)
         lines += [
@@ -541,7 +620,7 @@ def report_text(rows, check, errors, command):
 
     # TUNING
     fine, coarse = SWEEPS
-    currents = {row[0].label: row[-1].current for row in rows}
+    currents = {row[0].label: row[9].current for row in rows}
     least, greatest = min(currents, key=currents.get), max(currents, key=currents.get)
     condition, model, measured, values = check
     lines += [
@@ -573,7 +652,7 @@ def report_text(rows, check, errors, command):
         "     - start-up current, time",
         f"     - R_F, tau_F at {current_text(nominal)}",
     ]
-    for condition_row, values_row, points, resistance, tau, start_current, settle, swing, prediction, tuning in rows:
+    for condition_row, values_row, points, resistance, tau, start_current, settle, swing, prediction, tuning, ratios in rows:
         lines += [
             f"   * - {condition_row.label}",
             f"     - {current_text(tuning.current)}",
@@ -604,7 +683,10 @@ def report_text(rows, check, errors, command):
         "",
         "The leakage servo at the operating points of the first table, with no leakage: the tail current, the "
         "sense pair's transconductance G_m, the sink's current and the least margin of the saturated servo devices "
-        "(ST, SA, SB, SK). Its mirror loads and TD are not judged by the margin (``TRIODE`` in ``design/sizing.py``).",
+        "(ST, SA, SB, SK). Its mirror loads and TD are not judged by the margin (``TRIODE`` in ``design/sizing.py``). "
+        "Each servo device is also simulated alone with its gate on its own source, at the drain and source levels of "
+        f"the operating point, and must carry at least {FLOOR_RATIO} times that off-state current (R22). The last "
+        "column gives the least of those ratios and its device.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -614,8 +696,9 @@ def report_text(rows, check, errors, command):
         "     - G_m",
         "     - sink",
         "     - least servo margin",
+        "     - least current over off-state current",
     ]
-    for condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning in rows:
+    for condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning, ratios in rows:
         servo = {role: points[role]["vds"] - points[role]["vdsat"] for role in SERVO_SATURATED}
         weakest = min(servo, key=servo.get)
         lines += [
@@ -624,6 +707,7 @@ def report_text(rows, check, errors, command):
             f"     - {points['SB']['gm'] * 1e9:.2f} nS",
             f"     - {points['SK']['id'] * 1e12:.0f} pA",
             f"     - {servo[weakest] * 1e3:.0f} mV ({weakest})",
+            f"     - {least_ratio_text(ratios)}",
         ]
     lines += [
         "",
@@ -634,7 +718,8 @@ def report_text(rows, check, errors, command):
         f"{RESET_RANGE[1] / 1e6:.0f} MOhm and tau_F of {TAU_RANGE[0] * 1e6:.0f} us to {TAU_RANGE[1] * 1e6:.0f} us at "
         f"the tuned IRST, {START_CURRENT * 1e6:g} uA of start-up current at ss, {START_LIMIT * 1e6:.0f} us of "
         f"start-up, the tuned IRST within the pin's range, R_F of the confirming op within {TUNE_TOLERANCE * 100:g} % "
-        f"of {TARGET / 1e6:.0f} MOhm, and {CHECK_TOLERANCE * 100:g} % between the two figures of R_F at tt. Where the "
+        f"of {TARGET / 1e6:.0f} MOhm, {CHECK_TOLERANCE * 100:g} % between the two figures of R_F at tt, and a servo "
+        f"current of {FLOOR_RATIO} times the off-state current of its own stack. Where the "
         "tuning misses, the nominal IRST is judged as well.",
         "",
     ]
