@@ -86,6 +86,7 @@ The filter alone breaks start-up. The sink comes up late, the reset charges IN p
 - Two inverters (UN and UL, UO and UK) turn W into SU's gate G. At the operating point G sits at 0.2 mV, so SU has its whole V_GS of −0.33 V against it and passes no current. With G on W directly, W rested at 0.1 V to 0.16 V, SU's V_GS was only −0.15 V at ff, the loop from BNF through UA and SU back to BNF had a gain near one, and operating points failed in gmin and source stepping.
 - UW, a 0.5 pF PMOS capacitor on W, keeps W's noise off BNF. W rests where UA and UM balance, a node of high impedance, and UA's gate-drain capacitance couples it to BNF. Without UW the comparator's four devices gave 55 e⁻ in quadrature at tt, with UW 17 e⁻.
 - The comparator draws 0.58 µA from VDD at tt, and SU nothing. C_s still starts discharged, so the leakage sink powers up off.
+- SH, an NMOS of 0.5/0.5 µm on G, ties IN to OUT while the bypass is held (fourth review, R25). When the supply collapses and returns while the nets still hold their levels, IN starts at its operating level and the reset gate at 0 V, and a ramp faster than the amplifier left IN above its level, from where the reset discharged it at about 0.6 nA. With SH the amplifier holds IN at OUT's level until the bypass lets go. Once released, G sits at 0 V and SH has no V_DS, so it carries no current and adds no noise.
 - The release leaves BNF up to about 29 mV below its operating level (at ss and 85 °C), and from there it settles through the filter's time constant of about 110 µs. The start-up tables below hold the result.
 - SINK's gate-drain capacitance is large at L = 4 µm, and the folding node's jump when the amplifier leaves its rail at the end of start-up kicks BNF up. Above BN the comparator does not act, so BNF settles back through the filter. At slow-cold after a 100 µs ramp BNF ends 10 mV above BN 50 µs after the ramp, and OUT 3.6 mV from its operating point on the schematic.
 
@@ -395,7 +396,7 @@ Every ramp starts from rest. ngspice starts a transient with ``uic`` from the no
      - 2.38
      - 0.19, 0.19 (τ_s 363 µs)
 
-From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 598a9a2 reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, which a supply dip gives, and the recovery bench below holds it. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
+From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 598a9a2 reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, as after a brown-out. The bench now also ramps the supply in 100 ns and 1 µs from the first guesses, which hold every net near its operating level (``ns_rest`` = 0), and ``startup_ramps`` takes the worst of all nine. Before the IN hold SH, the 100 ns ramp from the charged state at slow-cold left OUT 336 mV off (``signoff sim signoff/crossings/csa-sg13g2.toml startup --corner slow_cold`` at 4ab6a3d with this deck), and with SH 0.03 mV (a copy of the deck on the extracted block with SH). With SH at tt, ss and ff the nine ramps miss by at most 5.49 mV, 3.68 mV and 3.83 mV, and the two from the charged state by at most 0.57 mV, 1.20 mV and 3.24 mV. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
 
 The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold on the schematic (R15). On a copy of the block with that bypass and the 12 MΩ filter, the error after a 20 µs ramp at slow-cold is 521 mV, against 0.09 mV for the block (``tests/cases/test_bypass.py``).
 

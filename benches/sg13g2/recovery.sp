@@ -72,9 +72,11 @@ print overload_mv recovery_overload_mv overload_step_mv recovery_overload_gain_p
 alter @iq[pwl] = [ 0 0 50n 0 50.1n 0 51n 0 51.1n 0 3.0001m 0 3.0001001m 0 3.000101m 0 3.0001011m 0 ]
 
 * SUPPLY DIP
-* VDD falls to 0.6 V in 100 ns, stays 10 us and comes back in 100 ns; OUT is read 1 ms after.
+* VDD falls to 0.6 V in 100 ns, stays 10 us and comes back in 100 ns; OUT is read 1 ms after. Steps of
+* at most 500 ns, because with 2 us the transient stopped on a timestep too small at TD 4 us after the dip
+* at ff; 500 ns and 100 ns read the same OUT within 0.5 mV there.
 alter @vdd[pwl] = [ 0 $vddv 50n $vddv 150n 0.6 10.15u 0.6 10.25u $vddv ]
-tran 1n 1.01025m 0 2u
+tran 1n 1.01025m 0 500n
 meas tran dip_out find v(out) at=1.01025m
 meas tran dip_in_max max v(in) from=0 to=1.01025m
 let dip_mv = (dip_out - $out0v)*1e3

@@ -1,4 +1,5 @@
-* startup bench, OUT against its operating point 50 us after supply ramps of 10 ns to 100 us; a second pass
+* startup bench, OUT against its operating point 50 us after supply ramps of 10 ns to 100 us from rest and of
+* 100 ns and 1 us from a charged state; a second pass
 * in the same run with 10 nA into IN, where OUT must settle within 10 servo time constants after the 1 us and 100 us ramps
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 .csparam vdd_set = {vdd}
@@ -85,6 +86,45 @@ foreach ramp 10 100 1000 10000 20000 50000 100000
   end
   if $ramp = 1000
     set miss1v = "$&miss_mv"
+  end
+end
+
+* RAMPS FROM A CHARGED STATE
+* The supply collapses and returns while the nets still hold their operating levels, as after a brown-out:
+* with ns_rest = 0 the transient starts from the first guesses. IN then starts at its level, and a ramp
+* faster than the amplifier must not leave it above that.
+alterparam ns_rest = 0
+reset
+option method=gear maxord=2 trtol=1
+foreach ramp 100 1000
+  let ramp_s = $ramp*1e-9
+  set ramp_sv = "$&ramp_s"
+  alter @vdd[pwl] = [ 0 0 $ramp_sv $vddv ]
+  let t_read = ramp_s + 50e-6
+  set t_readv = "$&t_read"
+  let t_stop = t_read + 1e-6
+  set t_stopv = "$&t_stop"
+  tran 10n $t_stopv 0 100n uic
+  meas tran vdd_end find v(vdd) at=$t_readv
+  if abs(vdd_end - vdd_set) < 1m
+  else
+    echo "error: VDD is off its set level at the end of the $ramp ns ramp from a charged state"
+    quit 1
+  end
+  meas tran out_end find v(out) at=$t_readv
+  meas tran ibias_end find v(ibias) at=$t_readv
+  meas tran irst_end find v(irst) at=$t_readv
+  let miss_mv = abs(out_end - $out0v)*1e3
+  let miss_mv_charged_r$ramp = miss_mv
+  let ibias_end_pct_charged_r$ramp = 100*min(max(ibias_end/0.1, 0), 1)
+  let irst_end_pct_charged_r$ramp = 100*min(max(irst_end/0.1, 0), 1)
+  print miss_mv_charged_r$ramp ibias_end_pct_charged_r$ramp irst_end_pct_charged_r$ramp
+  if ibias_end_pct_charged_r$ramp < 99 or irst_end_pct_charged_r$ramp < 99
+    echo "error: a bias sink delivers under 99 % of its current at the end of the $ramp ns ramp from a charged state"
+    quit 1
+  end
+  if miss_mv > $worstv
+    set worstv = "$&miss_mv"
   end
 end
 let settled = 0

@@ -127,6 +127,14 @@ def test_devices_found_by_their_terminals():
     assert names(devices.feedback) == {"X19", "X20"}
 
 
+def test_switch_between_in_and_out_is_no_reset():
+    # The power-on switch joins IN and OUT with its gate on an inner net; it is neither reset nor servo.
+    text = case("noise_amp").replace("X20 IN OUT cap_cmim", "XSH IN G OUT VSS sg13_lv_nmos w=0.5u l=0.5u ng=1\nX20 IN OUT cap_cmim")
+    devices = noise.find_devices(loop.parse_netlist(text, "noise_amp").cell)
+    assert names(devices.reset) == {"X15"}
+    assert "XSH" not in names(devices.servo)
+
+
 def test_no_gate_on_the_input_fails(tmp_path, spice_init, models):
     cell = loop.parse_netlist(case("noise_no_input"), "noise_no_input").cell
     with pytest.raises(loop.NetlistError, match="no device of noise_no_input has its gate on IN"):
@@ -140,6 +148,7 @@ def test_no_gate_on_the_input_fails(tmp_path, spice_init, models):
 @pytest.mark.parametrize("old, new, message", [
     ("X7 VDD IN N12 VDD", "X7 VDD IN N13 VDD", "(X6, X7) do not share their channel"),
     ("X15 OUT IRST IN VDD", "X15 OUT IRST N9 VDD", "no device of noise_amp has its channel between IN and OUT"),
+    ("X15 OUT IRST IN VDD", "X15 OUT N9 IN VDD", "between IN and OUT and its gate on IRST"),
 ])
 def test_input_apart_or_reset_missing_fails(old, new, message):
     text = case("noise_amp")

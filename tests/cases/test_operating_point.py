@@ -113,11 +113,12 @@ def test_supply_level_reads_a_suffix():
 
 
 # FIRST GUESSES
-def test_first_guess_sets_the_filter_ends_and_the_servo():
+def test_first_guess_sets_the_filter_ends_the_release_and_the_servo():
     netlist = loop.parse_netlist(committed("csa"), "csa")
     guesses = loop.first_guess(netlist.cell)
-    assert guesses == {"bn": loop.FILTER_GUESS_V, "bnf": loop.FILTER_GUESS_V, "S": 0.3}
-    assert loop.nodesets(guesses) == [".nodeset v(xdut.bn)=0.33", ".nodeset v(xdut.bnf)=0.33", ".nodeset v(xdut.s)=0.3"]
+    assert guesses == {"bn": loop.FILTER_GUESS_V, "bnf": loop.FILTER_GUESS_V, "g": 0.0, "S": 0.3}
+    assert loop.nodesets(guesses) == [".nodeset v(xdut.bn)=0.33", ".nodeset v(xdut.bnf)=0.33", ".nodeset v(xdut.g)=0",
+                                      ".nodeset v(xdut.s)=0.3"]
 
 
 def test_first_guess_without_a_filter_or_servo_is_empty():

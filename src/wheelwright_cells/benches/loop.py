@@ -772,13 +772,17 @@ def prepare(environment, cell):
 # between them far off and gmin and source stepping fail.
 FILTER_GUESS_V = 0.33        # BN and BNF lie at 0.31 V to 0.35 V over the corners
 FILTER_NETS = ("bn", "bnf")
+RELEASE_NET = "g"            # the power-on bypass's switch gate, at 0 V once released
 
 
 def first_guess(cell):
-    """The servo's capacitor S at its settled level with leakage, and the filter's ends, where the block has them."""
+    """The servo's capacitor S at its settled level with leakage, the filter's ends and the bypass's released
+    switch gate, where the block has them."""
     from wheelwright_cells.benches import servo
     nets = {node.lower() for element in cell.elements for node in element.nodes}
     guesses = {net: FILTER_GUESS_V for net in FILTER_NETS if net in nets}
+    if RELEASE_NET in nets:
+        guesses[RELEASE_NET] = 0.0
     try:
         found = servo.find_servo(cell)
     except servo.NetlistError:

@@ -85,7 +85,7 @@ def find_devices(cell):
 
     Drain and source are taken either way round, as an extraction may swap them finger by finger.
     """
-    input_net, output, ground, supply = (loop.port(cell, name) for name in ("IN", "OUT", "VSS", "VDD"))
+    input_net, output, ground, supply, tuning = (loop.port(cell, name) for name in ("IN", "OUT", "VSS", "VDD", "IRST"))
     ports = {port.lower() for port in cell.ports}
     mos = [e for e in cell.elements if is_mos(e)]
 
@@ -114,14 +114,17 @@ def find_devices(cell):
     if not sinks:
         raise NetlistError(f"no device of {cell.name} has its channel between {drain}, the input's drain, "
                            f"and {ground}")
-    resets = [e for e in mos if joins(e, input_net, output)]
+    # The power-on switch also joins IN and OUT, but its gate is an inner net; the reset's gate is IRST.
+    across = [e for e in mos if joins(e, input_net, output)]
+    resets = [e for e in across if loop.is_piece(e.nodes[1], tuning)]
     if not resets:
-        raise NetlistError(f"no device of {cell.name} has its channel between {input_net} and {output}")
+        raise NetlistError(f"no device of {cell.name} has its channel between {input_net} and {output} "
+                           f"and its gate on {tuning}")
     feedback = [e for e in cell.elements if e.letter == "x" and e.model == MIM
                 and {n.lower() for n in e.nodes} == {input_net.lower(), output.lower()}]
     if not feedback:
         raise NetlistError(f"no {MIM} of {cell.name} lies between {input_net} and {output}")
-    servo = [e for e in mos if e not in resets and e not in inputs and not loop.is_piece(e.nodes[1], input_net)
+    servo = [e for e in mos if e not in across and e not in inputs and not loop.is_piece(e.nodes[1], input_net)
              and any(loop.is_piece(n, input_net) for n in channel(e))]
     return Devices(inputs, sinks, resets, feedback, drain, servo)
 

@@ -222,7 +222,7 @@ class Csa:
         filter_part = floorplan.resistor_part(kit, "RBN", self.bias_filter, "BN", "BNF", "up")
         array = floorplan.array_part(kit, "C", self.capacitors, PLATES)
         bands = [
-            floorplan.Band(parts(("MIN", "RST", "SX", "CASN", "AUX", "MIRN"), "up"),
+            floorplan.Band(parts(("MIN", "RST", "SH", "SX", "CASN", "AUX", "MIRN"), "up"),
                            parts(("LOADP", "MIRP"), "down"),
                            first=("IN", "VSS"), last=("VDD", "OUT")),
             floorplan.Band(parts(("REP", "MINR", "BP2N", "BP2", "SU", "UA", "UB", "UN", "UO", "TN", "TD"), "up")
@@ -285,6 +285,8 @@ def csa_sg13g2():
         # once released, so SU is off by its whole V_GS and the loop through BNF has no gain at the
         # operating point, where with G on W it was near unity at ff and the operating point failed.
         Device("SU", mos("n", 2, 0.5, 1), "BN", "G", "BNF"),
+        # SH ties IN to OUT while the bypass is held, so a fast ramp cannot leave IN above its level
+        Device("SH", mos("n", 0.5, 0.5, 1), "IN", "G", "OUT"),
         Device("UA", mos("n", 1, 10, 1), "W", "BNF", "VSS"),
         Device("UB", mos("n", 1, 10, 1), "UD", "BN", "VSS"),
         Device("UP", mos("p", 0.5, 10, 6), "UD", "UD", "VDD"),
