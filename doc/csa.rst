@@ -396,7 +396,7 @@ Every ramp starts from rest. ngspice starts a transient with ``uic`` from the no
      - 2.38
      - 0.19, 0.19 (τ_s 363 µs)
 
-From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 598a9a2 reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, as after a brown-out. The bench now also ramps the supply in 100 ns and 1 µs from the first guesses, which hold every net near its operating level (``ns_rest`` = 0), and ``startup_ramps`` takes the worst of all nine. Before the IN hold SH, the 100 ns ramp from the charged state at slow-cold left OUT 336 mV off (``signoff sim signoff/crossings/csa-sg13g2.toml startup --corner slow_cold`` at 4ab6a3d with this deck), and with SH 0.03 mV (a copy of the deck on the extracted block with SH). With SH at tt, ss and ff the nine ramps miss by at most 5.49 mV, 3.68 mV and 3.83 mV, and the two from the charged state by at most 0.57 mV, 1.20 mV and 3.24 mV. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
+From rest the worst error is 6.48 mV at ss after a 100 µs ramp, against 2.36 mV with the charged start of commit d9297dc. The ramps of 10 ns and 100 ns joined the list after the fourth review, which found OUT 440 mV off 50 µs after a 100 ns ramp at slow-cold and 79 mV after a 10 ns ramp at tt (R25). Those runs started from the deck's old nodesets, with the filter and C_s charged. From rest, ``signoff sim signoff/csa-sg13g2.toml startup`` on the extracted block of commit 598a9a2 reads 0.39 mV and 0.41 mV after 10 ns and 100 ns at tt, 2.68 mV and 2.63 mV at ss, and 3.80 mV at ff. At slow-cold a copy of the deck read 1.67 mV after both. The case of R25 is therefore a start from a charged state, as after a brown-out. The bench now also ramps the supply in 100 ns and 1 µs from the first guesses, which hold every net near its operating level (``ns_rest`` = 0), and ``startup_ramps`` takes the worst of all nine. Before the IN hold SH, the 100 ns ramp from the charged state at slow-cold left OUT 336 mV off (``signoff sim signoff/crossings/csa-sg13g2.toml startup --corner slow_cold`` on the block of 4ab6a3d with the deck of 10ca65f), and with SH 0.03 mV (a copy of the deck on the extracted block with SH). With SH at tt, ss and ff the nine ramps miss by at most 5.49 mV, 3.68 mV and 3.83 mV, and the two from the charged state by at most 0.57 mV, 1.20 mV and 3.24 mV. The passes with leakage take their operating point from the sweep's last point, so the AC run that times them converges directly.
 
 The timed bypass of 4828522 left OUT 372 mV off after a 20 µs ramp at slow-cold on the schematic (R15). On a copy of the block with that bypass and the 12 MΩ filter, the error after a 20 µs ramp at slow-cold is 521 mV, against 0.09 mV for the block (``tests/cases/test_bypass.py``).
 
