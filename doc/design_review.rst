@@ -195,3 +195,27 @@ A review of the CSA as landed on SG13G2, with a random draw of primitive sizes a
      - medium
      - The charge bench prints the measured C_F against ``cf_drawn``, 499.712 fF for eight 6.4 µm units at the kit's typical capacitance, a ``.param`` of ``benches/sg13g2/csa_bias.spice``. Two rows of ``signoff/csa-sg13g2.toml`` hold it: ``cf_drawn`` within 3 % at tt, and ``cf_drawn_spread`` within 13 % at tt, ss and ff, the kit's ±10 % of cmim area capacitance (``cap_wcs`` and ``cap_bcs`` in ``cornerCAP.lib``) plus 3 %.
      - The ``cf_half`` entry of ``signoff/csa-sg13g2.toml`` deletes four C_F units in the generator (``tests/faults/cf_half.patch``). On a copy of commit 915ae48 with the patch, ``signoff sim signoff/csa-sg13g2.toml charge --schematic --samples 0 --corner tt`` read −50.3 % and missed both rows, while ``charge_gain`` passed at −1.06 %. ``tests/cases/test_cf_drawn.py`` holds ``cf_drawn`` to the generator's cf group and the model file's coefficients, the spread row's limits to ``cornerCAP.lib``, and the deck's figure on a known network 0.01 % inside and past each limit. On the extracted block at commit 526056c the figure reads +1.34 % at tt, +11.31 % at ss and −8.84 % at ff (``doc/csa.rst``).
+   * - R22
+     - The leakage servo loses its balance at the fast-hot crossing.
+     - ``charge_leak`` at ff, 85 °C and 1.08 V: 26.3 mV across the reset, a servo time constant of 6.09 τ_F against 20, and 11.7 % of undershoot against 5 %. The 0.3/10 µm stacks leak about as much as the 0.1 nA tail, so the mirror's diode node sits at 37 mV.
+     - high
+     - Every servo device carries at least ten times the off-state current of its own stack at every condition of ``make sizing``, and both sides of the mirror see the same V_DS. The fast-hot crossing of ``charge_leak`` is held by rows of our configuration.
+     - ``make sizing`` simulates each servo stack alone with its gate on its source at the levels of the operating point and fails under ten (``tests/cases/test_sizing.py``). The rows ``servo_time_constant_fast_hot`` and ``undershoot_leak_fast_hot`` of ``signoff/csa-sg13g2.toml`` run ``charge_leak`` at ff, 85 °C and 1.08 V. Both stand on ``signoff/pending`` with the figures above, and ``make sizing`` finds the pair, the loads and the sink at 1.6 to 7.4 times their off-state current at ss, fast-hot and ff with wcs passives (``doc/csa_sizing.rst``).
+   * - R23
+     - An overload or a supply dip charges the servo's capacitor, and the baseline stays off for milliseconds.
+     - 1 pC into IN at tt: SX charges C_s while OUT is at its rail, and OUT sits 23.7 mV above its rest 3 ms later. VDD dipping to 0.6 V for 10 µs leaves OUT 9.2 mV off 1 ms later at tt and 28.8 mV at ff.
+     - high
+     - A signal or a dip must not charge C_s. SX acts only on leakage that lasts, or its charge is bounded. A recovery bench fires 1 pC and then 10 fC, and dips the supply.
+     - ``benches/sg13g2/recovery.sp`` with the rows ``recovery_overload``, ``recovery_overload_gain`` and ``recovery_dip`` at tt, ss and ff. ``tests/cases/test_recovery_bench.py`` runs the deck on linear models of the block against closed-form figures. ``recovery_overload`` and ``recovery_dip`` stand on ``signoff/pending`` with the figures of commit d5cd3d2 (``doc/csa.rst``, Recovery).
+   * - R24
+     - The servo follows a leakage fall only at its slew rate.
+     - 10 nA removed at tt: OUT 37.0 mV above its new rest ten servo time constants later, because S falls at the tail's 0.1 nA into 8 pF while SX raises it at once.
+     - medium
+     - The servo moves S at comparable rates in both directions, and leakage steps both ways settle within ten servo time constants.
+     - The rows ``recovery_leak_up`` and ``recovery_leak_down`` of the recovery bench at tt, ss and ff. ``recovery_leak_down`` stands on ``signoff/pending`` (37.0 mV, 55.3 mV and 16.5 mV at d5cd3d2), and ``recovery_leak_up`` holds (0.33 mV at tt).
+   * - R25
+     - Start-up fails on ramps faster than 1 µs.
+     - A 100 ns ramp at slow-cold left OUT 440 mV off 50 µs later on the schematic, because IN overshot its level before the bypass let go and the reset then discharged it at about 0.6 nA.
+     - medium
+     - While the bypass is held, IN is held at OUT. The ramp list starts at 10 ns.
+     - SH ties IN to OUT while the bypass is held. ``startup`` ramps the supply in 10 ns, 100 ns, 1 µs, 10 µs, 20 µs, 50 µs and 100 µs from rest, and in 100 ns and 1 µs from a charged state, and ``startup_ramps`` holds the worst of the nine. The failing case is a start from the charged state: from rest the 100 ns ramp at slow-cold misses by 1.67 mV even without SH. From the charged state it missed by 336 mV on the extracted block of 4ab6a3d and misses by 0.03 mV with SH (commit 10ca65f, ``doc/csa.rst``, Start-up).
