@@ -443,6 +443,97 @@ Five rows of our configuration hold the figures (fourth review, R23 and R24). On
 
 The ten servo time constants are 7.8 ms at tt, 10.9 ms at ss and 3.6 ms at ff. After the overload OUT sits above its rest, because SX has charged C_s while OUT was at its rail, and the sink then draws more than the leakage. After the leakage is removed S falls only at the tail's 0.1 nA into C_s. A leakage step up settles, because SX charges C_s at once. Three rows miss at every corner and stand on ``signoff/pending`` with these figures, with the two rows of the fast-hot crossing.
 
+Servo above the leakage floor: attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The servo of the block runs at about 0.1 nA, and at 85 °C its 0.3/10 µm stacks leak nearly that much with their gates on their sources. ``make sizing`` finds the pair, both loads and the sink at 1.6 to 2.6 times their own off-state current at fast-hot, and at 3.0 to 7.4 times at ss (R22). A tail that is larger by the same factor raises G_m with it, so the servo's time constant must be won back elsewhere, and the acquisition device SX must go, because it is what charges C_s on an overload and a dip (R23) and what makes the servo fast in one direction only (R24).
+
+The attempts below ran on the schematic of a working copy of commit 92141fe, with ``signoff sim signoff/csa-sg13g2.toml charge_leak recovery --schematic`` at each corner and crossing. None is committed. The table gives the servo's time constant over τ_F with 10 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - fast-hot
+     - slow-cold
+     - outcome
+   * - a1
+     - tail ×4, loads of 48 devices, sink 0.3/320 µm on S, 21 MΩ of ``rhigh`` under the sink
+     - 3.4
+     - none
+     - 17.0
+     - 54 mV across the reset, because the long sink's gate current loads S
+   * - b1
+     - tail ×3, loads of 48, sink 0.3/80 µm on S, 12 MΩ
+     - 54
+     - 26.3
+     - 102
+     - drop under 1 mV, but the sink at about 3 times its off-state current at fast-hot
+   * - b3
+     - as b1, sink 0.3/40 µm, 8 MΩ
+     - 49
+     - 30.9
+     - 81
+     - 7 mV across the reset at fast-hot
+   * - c1
+     - PMOS driver from VDD, C_s to VDD
+     - 25
+     - 12.1
+     - 52
+     - S cannot rise far enough to turn the driver off
+   * - d2 to d4
+     - S drives a short NMOS whose current a PMOS mirror returns to the diode of a long sink, tail ×3, 0.8 MΩ, 0.18 MΩ or no resistor
+     - 47 to 93
+     - 36 to 52
+     - not run
+     - too slow, 80 to 176 at ff
+   * - d7 to d10
+     - the same chain, tail ×10, loads of 32, 0.8 MΩ to 2 MΩ
+     - 26 to 47
+     - 14 to 21
+     - 45, then S at its top
+     - fast-hot or slow-cold misses
+   * - d6
+     - the same chain, tail ×4.3 (TD 2/1 µm), pair 0.5/10 µm, loads of 64, sink 0.3/320 µm at a sixteenth of the driver's current, no resistor, SX removed
+     - 36.0
+     - 33.2
+     - 38.6
+     - the best point, below
+
+At d6 every servo stack carries at least 13.6 times its own off-state current at every condition of ``make sizing`` (the loads at fast-hot), 23.9 τ_F at ss is the least time constant, and the undershoot with 10 nA is at most 3.89 %. ENC at tt is 379 e⁻ (410 e⁻ with 10 nA), the supply current 270.9 µA and the rise 15.4 ns. The recovery bench at tt, ss and ff reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss
+     - ff
+   * - ``recovery_overload``
+     - 3.85 mV
+     - 3.69 mV
+     - 1.77 mV
+   * - ``recovery_overload_gain``
+     - −0.17 %
+     - −0.08 %
+     - −0.21 %
+   * - ``recovery_dip``
+     - 0.07 mV
+     - 0.05 mV
+     - 0.11 mV
+   * - ``recovery_leak_up``
+     - 13.4 mV
+     - 551 mV
+     - 0.13 mV
+   * - ``recovery_leak_down``
+     - 21.7 mV
+     - 42.9 mV
+     - 5.5 mV
+
+The dip no longer moves the baseline, and the overload leaves a fifth of what it did. The leakage steps are worse. Without SX only the tail moves C_s, a full swing from 0 to 10 nA takes about five servo time constants whatever the tail, and near zero leakage the sink's gain falls, so ``recovery_leak_up`` (met today) and ``startup_leak`` at tt would both be lost. The 64-device loads' gates also draw tunnelling current, so OUT rests 7 mV above IN at tt and 19 mV at fast-hot, and CASP's margin at fast-hot falls from 33 mV to 28 mV. Equal V_DS on both sides of the mirror is not reached either, because a cascode needs about 8 U_T more on the loads' gates than the tail can give. d6 is therefore not taken into the block. The next step is an acquisition path that adds current to S only after OUT has stayed at its rail for longer than an overload lasts, about a millisecond, with d6's chain.
+
 Noise by device
 ~~~~~~~~~~~~~~~
 
