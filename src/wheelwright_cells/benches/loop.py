@@ -468,8 +468,9 @@ def leakage_pass(pairs, sweep=True):
 
     The leakage is swept up from zero in ten steps, because a direct operating point from the guesses without
     leakage finds none at the slow-cold crossing and elsewhere stops up to reltol times V(IN) off the servo's
-    balance. The sweep's last point becomes the first guess of the rest of the pass. The pass sets its alters
-    after these lines, because reset undoes them."""
+    balance. The sweep's last point becomes the first guess of the rest of the pass. Without the sweep the pass
+    takes a direct operating point, for a netlist whose sweep stops short. The pass sets its alters after these
+    lines, because reset undoes them."""
     if not pairs:
         return []
     if not sweep:
