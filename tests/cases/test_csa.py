@@ -56,11 +56,12 @@ def test_reset_device_is_long():
 
 def test_replica_follows_the_input_level_not_out():
     # The replica's source is node R, so the reset gate does not follow OUT during start-up
-    # and no device but the amplifier's own and the feedback sit on OUT.
+    # and no device but the amplifier's own, the feedback and the power-on hold sit on OUT.
     block = csa_sg13g2()
     assert block.device("REP").source == "R"
     on_out = {d.role for d in block.devices if "OUT" in (d.drain, d.source)}
-    assert on_out == {"CASN", "CASP", "RST"}
+    assert on_out == {"CASN", "CASP", "RST", "SH"}
+    assert block.device("SH").gate == "G"
 
 
 def test_sink_gate_behind_the_filter():
