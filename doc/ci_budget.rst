@@ -31,7 +31,7 @@ The figures below are from ``.ci/run`` on a fresh clone of commit b0254a4 with a
 
 At commit 505b733, where the noise and servo benches reach their operating point with leakage by a sweep and the Tian deck has KLU as its second solver, ``.ci/run`` on a fresh clone with an empty HOME, pinned to cores 0 and 1 with nothing else running, passed in 773 s wall and 1335 s of CPU (22.2 core-minutes of 120), with 830 tests. The CSA's sign-off took 392 s wall and 768 s of CPU (12.8 core-minutes of 30), the primitives' 38 s and 67 s, and ``make pcell-lvs`` 167 s and 318 s. No CSA run of the sign-off needed the second solver.
 
-At commit 91d094d the CSA's configuration holds 189 ngspice runs on the extracted netlist, with the recovery bench at tt, ss and ff (an overload, a dip and two leakage steps of ten servo time constants each, up to 22 ms of simulated time at ss), ``charge_leak`` at the fast-hot crossing, and four more start-up ramps. ``.ci/run`` on a fresh clone with an empty HOME, pinned to cores 0 and 1 with nothing else running, passed in 935 s wall and 1646 s of CPU (27.4 core-minutes of 120), with 849 tests. The CSA's sign-off took 519 s wall and 1025 s of CPU (17.1 core-minutes of 30) and ends SIGNOFF OPEN, because five of its rows stand on ``signoff/pending``. The primitives' sign-off took 43 s and 77 s, and ``make pcell-lvs`` 178 s and 344 s.
+At commit 91d094d the CSA's configuration holds 189 ngspice runs on the extracted netlist, with the recovery bench at tt, ss and ff (an overload, a dip and two leakage steps of ten servo time constants each, about 26 ms of simulated time at ss), ``charge_leak`` at the fast-hot crossing, and four more start-up ramps. ``.ci/run`` on a fresh clone with an empty HOME, pinned to cores 0 and 1 with nothing else running, passed in 935 s wall and 1646 s of CPU (27.4 core-minutes of 120), with 849 tests. The CSA's sign-off took 519 s wall and 1025 s of CPU (17.1 core-minutes of 30) and ends SIGNOFF OPEN, because five of its rows stand on ``signoff/pending``. The primitives' sign-off took 43 s and 77 s, and ``make pcell-lvs`` 178 s and 344 s.
 
 The same configuration at main 6798338, on a fresh clone pinned to cores 0 and 1 while experiments of this change ran on the other six cores, took 1379 s wall and 2743 s of CPU, 45.7 core-minutes. The run folders' times, summed by bench, are below for both runs. A run is single-threaded and the two workers of each sign-off had a core each, so a folder's wall time stands for its CPU time.
 
