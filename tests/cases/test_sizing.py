@@ -284,3 +284,18 @@ def test_off_deck_holds_each_gate_on_its_own_source():
     sink = [line for line in text.splitlines() if line.startswith("XOFFSK")]
     assert sink and all(line.split()[2] == "s_sk" for line in sink)
     assert "Vs_sk s_sk 0 0" in text
+
+
+# RESET AT THE NOMINAL IRST
+def test_nominal_start_up_is_judged_where_the_tuning_holds():
+    slow_start = sizing.nominal_errors("ss", False, 2, 10, 54e6, 30e-6, 1.2e-6, 50.1e-6, True)
+    assert slow_start == ["ss at nominal IRST: start-up takes 50.1 us, over 50 us"]
+    weak = sizing.nominal_errors("ss", False, 2, 10, 54e6, 30e-6, 0.29e-6, 25e-6, True)
+    assert weak == ["ss at nominal IRST: start-up current 0.29 uA is under 0.3 uA"]
+    assert sizing.nominal_errors("ss", False, 2, 10, 54e6, 30e-6, 0.31e-6, 49.9e-6, True) == []
+
+
+def test_nominal_reset_range_is_judged_only_where_the_tuning_misses():
+    assert sizing.nominal_errors("ff", False, 2, 10, 17.9e6, 8.1e-6, 2e-6, 8e-6, False) == []
+    errors = sizing.nominal_errors("ff", True, 2, 10, 17.9e6, 8.1e-6, 2e-6, 8e-6, False)
+    assert len(errors) == 2 and "R_F = 17.9 MOhm" in errors[0] and "tau_F = 8.1 us" in errors[1]

@@ -27,10 +27,10 @@ CHECK_STEP = 1e-3              # drain step of the reset device alone, V
 CHECK_TOLERANCE = 0.05         # its R_F against the model's gds
 UNIT_AREA = 1.5e-15            # cmim per um2 and per um of edge at tt, from the kit's cmim_core
 UNIT_EDGE = 40e-18
-# devices that are not meant to be saturated: the reset in triode, and the power-on bypass, whose switch
-# sits at zero V_DS, whose sensing device on BNF holds W near VSS once the bypass has let go, whose
+# devices that are not meant to be saturated: the reset in triode, and the power-on bypass, whose switches
+# SU and SH sit at zero V_DS, whose sensing device on BNF holds W near VSS once the bypass has let go, whose
 # capacitor on W is a PMOS with its channel on VDD, and whose two inverters rest at the rails
-TRIODE = {"RST", "SU", "UA", "UW", "UN", "UL", "UO", "UK"}
+TRIODE = {"RST", "SU", "SH", "UA", "UW", "UN", "UL", "UO", "UK"}
 # The leakage servo runs at about 0.1 nA in weak inversion. Each load is sixteen 0.3/10 um devices in series,
 # four to a Series, so no member is saturated alone; the diode side sits at V_DS = V_GS. TD is a diode at
 # 50 nA, SX the acquisition device, off while the servo is in its range. None is judged by the margin.
@@ -111,6 +111,20 @@ def reset_errors(condition, width_um, length_um, resistance, tau, start_current,
         errors.append(f"{condition}: tau_F = {tau * 1e6:.1f} us is outside {low * 1e6:.0f} to {high * 1e6:.0f} us")
     if slow and start_current < START_CURRENT:
         errors.append(f"{condition}: start-up current {start_current * 1e6:.2f} uA is under {START_CURRENT * 1e6:.1f} uA")
+    return errors
+
+
+def nominal_errors(condition, missed, width_um, length_um, resistance, tau, start_current, settle, slow):
+    """The reset at the nominal IRST, where the sign-off's benches run: its start-up always, and its R_F and
+    tau_F as well where the tuning misses."""
+    label = f"{condition} at nominal IRST"
+    errors = []
+    if missed:
+        errors += reset_errors(label, width_um, length_um, resistance, tau, start_current, slow)
+    elif slow and start_current < START_CURRENT:
+        errors.append(f"{label}: start-up current {start_current * 1e6:.2f} uA is under {START_CURRENT * 1e6:.1f} uA")
+    if settle > START_LIMIT:
+        errors.append(f"{label}: start-up takes {settle * 1e6:.1f} us, over {START_LIMIT * 1e6:.0f} us")
     return errors
 
 
@@ -508,13 +522,8 @@ def evaluate(folder, netlist):
             errors.append(f"{condition.label} at IRST = {tuning.current * 1e9:.1f} nA: start-up takes "
                           f"{tuning.settle * 1e6:.1f} us, over {START_LIMIT * 1e6:.0f} us")
 
-        # Where the tuning misses, the reset stays at its nominal IRST and is judged there as well.
-        if missed:
-            errors += reset_errors(f"{condition.label} at nominal IRST", width, length, resistance, tau,
-                                   start_current, slow)
-            if settle > START_LIMIT:
-                errors.append(f"{condition.label} at nominal IRST: start-up takes {settle * 1e6:.1f} us, "
-                              f"over {START_LIMIT * 1e6:.0f} us")
+        errors += nominal_errors(condition.label, bool(missed), width, length, resistance, tau, start_current,
+                                 settle, slow)
         rows.append((condition, values, points, resistance, tau, start_current, settle, swing, prediction, tuning, ratios))
     if check is None:
         raise SizingError("no condition is labelled tt, so the reset device alone was not simulated")
@@ -720,7 +729,8 @@ def report_text(rows, check, errors, command):
         f"start-up, the tuned IRST within the pin's range, R_F of the confirming op within {TUNE_TOLERANCE * 100:g} % "
         f"of {TARGET / 1e6:.0f} MOhm, {CHECK_TOLERANCE * 100:g} % between the two figures of R_F at tt, and a servo "
         f"current of {FLOOR_RATIO} times the off-state current of its own stack. Where the "
-        "tuning misses, the nominal IRST is judged as well.",
+        "tuning misses, R_F and tau_F are judged at the nominal IRST as well. The start-up is judged at both currents, "
+        "because the sign-off's benches run at the nominal IRST.",
         "",
     ]
     lines += [f"- {error}" for error in errors] or ["- none"]
