@@ -70,6 +70,8 @@ Circuit on SG13G2
      - 8 and 1 units
      -
 
+INJ also couples onto BNF and R in the layout, so a step on INJ gives several per cent more at OUT than C_inj/C_F, with a tail that decays with the bias filter, and the test pulse is no calibration of the charge gain.
+
 The block draws 264 µA at tt, 270 µA at ss and 256 µA at ff, and 241 µA to 274 µA over all eight conditions of ``make sizing``, against 350 µA. IRST is 25 nA nominal. MIN is sized by gm/ID: 20 fingers put it at gm/ID 14.2 at 200 µA (``design/sizing.py``). OUT rests at IN's level, so SRCP and CASP share V_SG(MIN), and R12 asks for 2(V_DS,sat + 50 mV) of it at every condition. With 27 fingers V_SG(MIN) was 354 mV at the fast-hot crossing against 363 mV. With 20 fingers it was 376 mV, 14 mV over, and it is 7 mV over since SINK went to L = 4 µm, and the gate capacitance falls from 0.79 pF to 0.6 pF, further below the noise optimum of C_det/3. MINR shrinks with MIN so that R keeps MIN's current density. Every PMOS finger is at most 10 µm wide, the top of the models' width range (``sg13g2_moslv_parm.lib``), so the loads and the bias mirror have 8 µm fingers.
 
 The folding node sits at V_GS of AUX, 0.25 V to 0.39 V over the corners and crossings. IN sits 17 mV lower since MIN was narrowed, so at slow-cold CASN has 60 mV of margin at rest and leaves saturation 14 mV before the bottom of the 40 fC swing (``doc/csa_sizing.rst``). A wider AUX lowers the folding node, but two fingers already take SINK under 50 mV at fast-hot, so AUX stays at one finger and the 40 fC end of the range is the one to watch at slow-cold. The DC-shifted auxiliary amplifier was tried with a shift of I·R on ``rhigh``, but the resistor's temperature coefficient of −2300 ppm/K moved the folding node the wrong way, to 0.38 V cold and 0.17 V hot, so the plain amplifier stays.
@@ -278,6 +280,8 @@ Results
      - 63 e⁻/pF (ss)
      - 80 e⁻/pF (ss)
 
+The ENC is for a noiseless VDD with the detector returned to VSS. MIN's source is on VDD, so noise on VDD then reaches OUT with about the noise gain C_T/C_F (C_T, the capacitance at IN besides C_F, as in the thesis, Section 2.7, equation (2.24)). VDD must be quiet in the shaper's band, or the detector returned to VDD.
+
 The ENC fell by a fifth at every corner. The loop gain rose by 2.6 dB at ss, in line with SINK's higher output resistance at L = 4 µm. The charge gain moved towards zero. The servo's time constant against τ_F is near that of 4828522, because the tail of six makes up for TN's higher current. Two earlier runs of this change failed on operating points, and the mends are in the benches (R18). At 309554c the charge benches' held copy failed at ff, and at 47ef199, with its capacitor node held as well, at ff and at every corner of ``charge_leak``. The copy is gone, and C_F is read from the block's own transfer admittance (``Leakage servo`` below).
 
 The same run at tt against the schematic run of commit 32c91a6, the same circuit before its layout:
@@ -441,7 +445,7 @@ Five rows of our configuration hold the figures (fourth review, R23 and R24). On
      - 3.0 mV
      - 28.8 mV
 
-The ten servo time constants are 7.8 ms at tt, 10.9 ms at ss and 3.6 ms at ff. After the overload OUT sits above its rest, because SX has charged C_s while OUT was at its rail, and the sink then draws more than the leakage. After the leakage is removed S falls only at the tail's 0.1 nA into C_s. A leakage step up settles, because SX charges C_s at once. Three rows miss at every corner and stand on ``signoff/pending`` with these figures, with the two rows of the fast-hot crossing.
+The ten servo time constants are 7.8 ms at tt, 10.9 ms at ss and 3.6 ms at ff. After the overload OUT sits above its rest, because SX has charged C_s while OUT was at its rail, and the sink then draws more than the leakage. After the leakage is removed S falls only at the tail's 0.1 nA into C_s. A leakage step up to 10 nA settles, because SX charges C_s at once. A step of a few nA, which SX carries only in part, fails: OUT stays far off its rest for milliseconds, and a start-up with such a leakage is not settled within ten servo time constants. Three rows miss at every corner and stand on ``signoff/pending`` with these figures, with the two rows of the fast-hot crossing.
 
 Servo above the leakage floor: attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -785,7 +789,7 @@ Detector leakage and mean signal current
 
 IN is DC-coupled to the strip and collects holes, so the strip's leakage and the mean signal current flow into IN and must leave through the feedback path. With a fixed gate, the reset PMOS works in weak inversion and its current saturates near (kT/q)/R_F, about 0.9 nA to 1.0 nA at 30 MΩ on either kit. A larger current raises IN until M_in starves and OUT falls to the rail.
 
-- The CSA carries up to 10 nA of leakage plus mean signal current at IN. Hits of 10 fC at 100 kHz alone average 1 nA.
+- The CSA carries up to 10 nA of leakage plus mean signal current at IN once its servo has settled. Hits of 10 fC at 100 kHz alone average 1 nA.
 - A slow current sink at IN, controlled by a feedback loop from the DC level of OUT and much slower than τ_F, carries that current, so the reset device keeps its small-signal operating point.
 - The ``startup``, ``charge`` and ``noise`` benches run with that current applied as well as without it. The noise bench adds the sink's shot noise to the parallel noise term of the ENC equations.
 
@@ -798,7 +802,7 @@ Every long servo device is a ``Series`` of in-range devices, because the models 
 
 - Why so little current: an lv NMOS of 0.3/10 µm carries 25 pA to 250 pA with its gate on its source, at 27 °C and 85 °C, so a mirror load at tens of pA has no room for its diode. The loads are long stacks so that their diode still has some 60 mV to 120 mV of V_GS.
 - Why C_s and not more current: the time constant scales as C_s over the tail current, and the corners move R_F and the tail together. At 10 nA the ratio of the servo's time constant to τ_F is 40.5 at tt, 31.3 at ss and 42.1 at ff on the extracted block at commit 4828522, against at least 20.
-- Why SX: while leakage holds the amplifier at its rail, the transconductor can only slew C_s at 0.1 nA, which takes tens of τ_s. SX, a PMOS from IN to S with its gate on OUT, conducts only while OUT lies a threshold below IN. It then charges C_s from IN, and the charge it takes is taken from the leakage. While the servo is in its range SX is off.
+- Why SX: while leakage holds the amplifier at its rail, the transconductor can only slew C_s at 0.1 nA, which takes tens of τ_s. SX, a PMOS from IN to S with its gate on OUT, conducts only while OUT lies a threshold below IN. It then charges C_s from IN, and the charge it takes is taken from the leakage. Of a leakage of a few nA, SX carries only part onto C_s, and the rest of C_s's charge comes at the transconductor's 0.1 nA. While the servo is in its range SX is off.
 - Power-up: C_s starts discharged, so the sink starts off, and in start-up without leakage IN lies below OUT, which holds S down.
 
 The transconductor's offset is systematic: the mirror's diode side has less V_DS than its output. The drop across the reset device at 10 nA is 2.7 mV at tt, 5.2 mV at ss and 0.6 mV at ff on the extracted block at commit 4828522. With no leakage the sink carries 0.12 nA and the reset 0.04 nA at tt on the schematic, which together carry M_in's own gate current into IN (``tests/cases/test_servo.py``).
