@@ -865,33 +865,34 @@ Second figures:
 - The undershoot against τ_F/τ_s from the same sweep, the hand value for a second pole far below the first: 2.3 %, 3.6 % and 2.2 % against 2.4 %, 3.8 % and 1.9 %.
 - The time constant at tt against C_s/(G_m gm_sink R_F), with C_s from the drawn units at 62.46 fF and the transconductances and R_F from the same operating point, within a factor of 1.5. The ``servo`` bench (``benches/servo.py``) makes this comparison at tt, and the row ``servo_hand`` of ``signoff/csa-sg13g2.toml`` holds it. Because SK is a stack, gm_sink is solved from the gm, gds and gmb of its four members. The top member alone reads 1.43 times the stack's transconductance, and with it the hand value came out 1.53 times short on the schematic.
 
-.. list-table::
-   :header-rows: 1
+  .. list-table::
+     :header-rows: 1
 
-   * - figure, tt, 10 nA
-     - schematic
-     - extracted
-   * - C_s, 128 units
-     - 7.995 pF
-     - 7.995 pF
-   * - G_m (SB)
-     - 1.812 nS
-     - 1.813 nS
-   * - gm of the sink's stack, and of its top member
-     - 169.7 nS, 242.6 nS
-     - 169.6 nS, 242.5 nS
-   * - R_F
-     - 36.09 MΩ
-     - 36.05 MΩ
-   * - hand value
-     - 720.6 µs
-     - 721.2 µs
-   * - measured, band pass IN to OUT
-     - 768.9 µs
-     - 851.5 µs
-   * - ratio
-     - 1.07
-     - 1.18
+     * - figure, tt, 10 nA
+       - schematic
+       - extracted
+     * - C_s, 128 units
+       - 7.995 pF
+       - 7.995 pF
+     * - G_m (SB)
+       - 1.812 nS
+       - 1.813 nS
+     * - gm of the sink's stack, and of its top member
+       - 169.7 nS, 242.6 nS
+       - 169.6 nS, 242.5 nS
+     * - R_F
+       - 36.09 MΩ
+       - 36.05 MΩ
+     * - hand value
+       - 720.6 µs
+       - 721.2 µs
+     * - measured, band pass IN to OUT
+       - 768.9 µs
+       - 851.5 µs
+     * - ratio
+       - 1.07
+       - 1.18
+
 
   The schematic column comes from the servo bench on ``cells/sg13g2/csa.spice`` at commit 4828522 (``tests/cases/test_servo.py``), the extracted one from ``signoff sim signoff/csa-sg13g2.toml servo --samples 0`` after the sign-off run of that commit. The stack's own transconductance is checked against a finite difference of its drain current on four 0.3/10 µm devices, within 2 % (``tests/cases/test_servo.py``). The extracted block's time constant is 11 % longer than the schematic's at the same hand value. Its wiring adds 601 fF to S, 7.5 % on top of C_s, and 152 fF to SA, the mirror's diode node. The schematic reads 823.7 µs with the first capacitor added, 802.6 µs with the second and 855.9 µs with both, against 851.5 µs extracted (the servo bench on copies of ``cells/sg13g2/csa.spice``). The hand value counts the drawn units only.
 - The ENC that 10 nA adds in ``.noise``, in quadrature, against 2q(I_L + ΔI_servo) through the shaper's parallel term: 0.90 to 0.91 of the hand value (row ``enc_rise_hand``).
