@@ -123,7 +123,7 @@ The test cells ``nmos_series4_w0p3_l10`` and ``pmos_series4_w0p3_l10`` carry the
 Unit-capacitor array
 --------------------
 
-``MimArray(kit, unit, groups, rail="VSS")`` places square ``cap_cmim`` units on a grid, in named groups (``(("cf", 8), ("cinj", 1))`` for the CSA's C_F and C_inj), inside one complete ring of dummy units. The active units fill the most nearly square rectangle, and the smallest group takes the middle, so ``cinj`` sits at the centre of a 3 × 3 core with ``cf`` around it. Each unit is a MIM square with Vmim cuts at 0.84 µm spacing under a TopMetal1 plate, on a Metal5 bottom plate 0.6 µm larger (Mim.c).
+``MimArray(kit, unit, groups, rail="VSS")`` places square ``cap_cmim`` units on a grid, in named groups (``(("cf", 8), ("cinj", 1))`` for the CSA's C_F and C_inj), inside one complete ring of dummy units. The active units fill the most nearly square rectangle, and the smallest group takes the middle, so ``cinj`` sits at the centre of a 3 × 3 core with ``cf`` around it. Each unit is a MIM square with Vmim cuts at 0.84 µm spacing under a TopMetal1 plate, on a Metal5 bottom plate 0.6 µm larger (Mim.c). Neighbouring plates in a row face each other along a whole side, so they stand at least Mn.e (0.24 µm) apart, the space beside a Metal5 line wider than 0.39 µm over a run of more than 1 µm. That space sets the pitch across a row only where the unit is small, as with the 4.045 µm unit of ``mim_u4p045_cf7_cinj6``. Elsewhere the TopMetal1 plates set it.
 
 The group wiring stays in the channels between rows. A unit's top plate leaves upwards on a TopMetal1 tab of the minimum width (1.64 µm), drops through TopVia1 onto a Metal5 strip and through Via4 onto a Metal4 strap in the channel above its row. Its bottom plate drops on a Metal5 tab to a strap in the channel below. Within a channel the tops take the lower straps and the bottoms the upper ones, ordered so that a group's two plates never lie on neighbouring straps. Metal3 connectors gather every top strap on the left of the array and every bottom strap on the right, and each connector ends in a via stack on a Metal1 pin. Every dummy ties its top plate to its own bottom plate through TopVia1, and the ring's bottom plates are joined on Metal5 and brought down to the VSS pin.
 
@@ -329,12 +329,12 @@ Test cells
      - 2161.4 µm²
    * - ``mim_u4p045_cf7_cinj6``
      - 15 × 3 ``cap_cmim`` units of 4.045 µm: ``cf`` 7, ``cinj`` 6, 32 dummies
-     - 2335.8 µm²
+     - 2342.5 µm²
    * - ``rhigh_w0p5_l5_s4``
      - ``rhigh``, 4 segments of 0.5 × 5 µm
      - 36.0 µm²
 
-The areas are signoff's figures. Those of the two arrays of 5.215 µm and 4.045 µm units come from ``signoff run signoff/primitives-sg13g2.toml`` on the change that added them, applied to commit e775a44. Their unit sides are odd numbers of grid steps, so sign-off's off-grid rules cover the half-step centre of the unit. Every cell passes drc, lvs, pex, lef and rebuilt in ``signoff run signoff/primitives-sg13g2.toml``.
+The areas are signoff's figures. That of the array of 5.215 µm units comes from ``signoff run signoff/primitives-sg13g2.toml`` on the change that added it, applied to commit e775a44, and that of the array of 4.045 µm units from the same command on the change that spaced its plates by Mn.e, applied to commit 3840a88. Their unit sides are odd numbers of grid steps, so sign-off's off-grid rules cover the half-step centre of the unit. Every cell passes drc, lvs, pex, lef and rebuilt in ``signoff run signoff/primitives-sg13g2.toml``.
 
 Once, outside CI, the generators were run at other sizes on commit 9afbcf6: a 1:3 mirror of 2-finger units, an ABBA pair of 1-finger units, an ABBA/BAAB pair of 3-finger units, a shared cascode of 3 fingers over a 0.13 µm upper device and a side-by-side cascode, each in both polarities at W/L of 0.3/0.13 µm, 0.5/0.3 µm, 1/0.5 µm and 4/2 µm (40 cells). ``signoff run --only drc,lvs`` on a configuration of those cells, kept outside the repository, passed drc and lvs on all 40, and ``python -m wheelwright_cells.checks`` passed all 48 dummy and centroid checks of the mirrors and pairs among them.
 
@@ -433,6 +433,8 @@ Layout checks
 - Guard rings: the tap diffusion and the Metal1 of each ring, taken inside the ring's band, must each be one polygon with one hole that holds the ring's hole and every other diffusion of the cell. Along the centreline, corners included, no two neighbouring contacts may lie more than one contact pitch (0.34 µm) apart.
 - Dummies: both end gates of every mirror or pair row must be on the rail, with the diffusion on both of their sides on the rail too, and no other gate on the rail may share diffusion with a signal net. A MIM array must be a complete grid whose outer ring is dummies with both plates on the rail.
 - Centroid: the gate-area centroids of the GA and GB gates of a pair, over all of its rows, must agree to less than one grid step (5 nm) in x and in y.
+
+Sign-off's drc runs the kit's KLayout deck. Its M1.e to M5.e and M1.f to M5.f, the wider spaces beside a wide line, are written as a separation between a metal and its own wide part, and that form misses a space under the rule between two wide lines. ``tests/cases/test_wide_space.py`` checks these rules, with the kit's values, on Metal1 to Metal5 of every built cell and of the CSA. It flags a space under the rule with a parallel run past the rule's run, where one of the two edges bounds a part of the metal wider than the rule's width. Its probes put two lines at each limit (space, width and run) and one grid step past it, with the wider line on either side in the space and width probes.
 
 A missing or unreadable manifest or GDS, a manifest entry without its keys, or a net that carries two labels fails the command. The ``pair_off_centroid`` fault (``tests/faults/pair_off_centroid.patch``) changes the generator's one-row pattern from ABBA to BABA. A copy of commit 39f72d2 with the patch applied passed ``signoff run --only drc,lvs`` on all 15 cells, and the centroid check failed ``nmos_pair_abba_f1`` by 1380 nm and ``nmos_pair_abba_f2`` by 2760 nm in x. The ``ring_gap`` fault (``tests/faults/ring_gap.patch``) drops the bottom side of every guard ring in the generator, and the ring check then fails all 14 cells that have a ring.
 

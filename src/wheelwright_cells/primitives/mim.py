@@ -162,7 +162,8 @@ class MimArray:
         rule, side = self.kit.rule, self.side
         low, high = self.plate
         margin = rule("Mim.c")
-        across = max(high - low + rule("TM1.b"), side + rule("Mim.b"), high + rule("Mim.e"), side + 2 * margin + rule("Mn.b"))
+        # the Metal5 plates are wider than Mn.e_w and face each other over the whole side, so Mn.e spaces them
+        across = max(high - low + rule("TM1.b"), side + rule("Mim.b"), high + rule("Mim.e"), side + 2 * margin + rule("Mn.e"))
         tab_top = self.via_bottom + rule("TV1.a") + rule("TV1.d")
         slots = self.strap_slots
         along = max(tab_top + rule("TM1.b") - low, side + 2 * margin + 2 * (STRAP // 2) + slots * (STRAP + STRAP_SPACE) - STRAP_SPACE)
