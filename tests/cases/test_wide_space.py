@@ -18,10 +18,10 @@ BUILT_CELLS = [cell.name for cell in primitives_sg13g2()] + ["csa"]
 
 def wide_space_pairs(region, space, width, run):
     """Edge pairs under space with a parallel run past run, one edge of which bounds a part wider than width."""
-    merged = region.merged()
-    wide = merged.sized(-(width // 2)).sized(width // 2)
     if width % 2:
         raise ValueError(f"width {width} nm is odd, so it has no half on the grid")
+    merged = region.merged()
+    wide = merged.sized(-(width // 2)).sized(width // 2)
     wide_edges = wide.edges()
     pairs = merged.space_check(space, False, kdb.Metrics.Euclidian, None, run + 1, None)
     return [pair for pair in pairs.each()
