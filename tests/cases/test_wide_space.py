@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from wheelwright_cells.checks.connectivity import LayoutError, read_top
 from wheelwright_cells.testcells import primitives_sg13g2
 
 # The kit's deck writes M1.e to M5.e and M1.f to M5.f as a separation between a metal and its own
@@ -29,12 +30,8 @@ def wide_space_pairs(region, space, width, run):
 
 
 def metals(path, kit):
-    """Each metal of a GDS file's single top cell as one flat region."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"{path}: no such GDS")
-    layout = kdb.Layout()
-    layout.read(str(path))
-    [top] = layout.top_cells()
+    """Each metal of a GDS file's one flat top cell, named as the file, as one region."""
+    layout, top = read_top(path, Path(path).stem)
     found = {}
     for name in sorted({metal for metal, _ in WIDE_RULES}):
         index = layout.find_layer(*kit.layer(name))
@@ -88,14 +85,14 @@ def test_probe_odd_width_fails():
 
 
 def test_missing_gds_fails(kit, tmp_path):
-    with pytest.raises(FileNotFoundError, match="no such GDS"):
+    with pytest.raises(LayoutError, match="no such GDS"):
         metals(tmp_path / "absent.gds", kit)
 
 
 def test_garbled_gds_fails(kit, tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a stream file")
-    with pytest.raises(RuntimeError):
+    with pytest.raises(LayoutError, match="cannot read"):
         metals(garbled, kit)
 
 
